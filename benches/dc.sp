@@ -1,0 +1,32 @@
+punch-sar dc bench: one conversion of a DC input after reset and enable
+.include "$ROOT/build/xschem/sar_comparator.spice"
+.include "$ROOT/spice/sar_logic_ports.spice"
+.include "$ROOT/spice/sar_core.spice"
+.include "$ROOT/spice/punch_sar.spice"
+.include "$ROOT/benches/adc_fixture.spice"
+
+.param position = {cm_pos}
+.param fraction = {vid_vref}
+.param low_power = {mode}
+.param vcm = {0.25 + position * (vdd - 0.5)}
+.param vid = {fraction * vref}
+.param period = {low_power > 0.5 ? 2u : 0.5u}
+
+* Input and controls
+vinp_src vinp_src 0 {vcm + vid / 2}
+vinn_src vinn_src 0 {vcm - vid / 2}
+vclk clk_src 0 pulse(0 {vdd} {period / 4} 5n 5n {period / 2 - 5n} {period})
+vrst rst_src 0 pwl(0 0 {0.75 * period} 0 {0.75 * period + 5n} {vdd})
+ven en_src 0 pwl(0 0 {1.75 * period} 0 {1.75 * period + 5n} {vdd})
+vmode mode_src 0 {low_power * vdd}
+
+.tran 1n {13.5 * period} 0 20n
+.save v(vdda) v(xadc.sample) v(xadc.clkc) v(xadc.valid) v(dvalid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vinp_src) v(vinn_src) v(vref_src)
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata dc.txt v(vdda) v(xadc.sample) v(xadc.clkc) v(xadc.valid) v(dvalid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vinp_src) v(vinn_src) v(vref_src)
+.endc
+.end

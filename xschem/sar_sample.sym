@@ -1,0 +1,31 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname w=@w"
+template="name=x1 w=1.5"
+}
+V {}
+S {}
+E {}
+L 4 -60 -50 60 -50 {}
+L 4 60 -50 60 50 {}
+L 4 60 50 -60 50 {}
+L 4 -60 50 -60 -50 {}
+L 4 -80 -30 -60 -30 {}
+L 4 -80 0 -60 0 {}
+L 4 -80 30 -60 30 {}
+L 4 60 -30 80 -30 {}
+L 4 60 30 80 30 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=VIN dir=inout sim_pinnumber=1}
+B 5 77.5 -32.5 82.5 -27.5 {name=TOP dir=inout sim_pinnumber=2}
+B 5 -82.5 -2.5 -77.5 2.5 {name=SAMPLE dir=in sim_pinnumber=3}
+B 5 77.5 27.5 82.5 32.5 {name=VDD dir=inout sim_pinnumber=4}
+B 5 -82.5 27.5 -77.5 32.5 {name=VSS dir=inout sim_pinnumber=5}
+T {@symname} -40 -75 0 0 0.25 0.25 {}
+T {@name} -40 55 0 0 0.2 0.2 {}
+T {VIN} -55 -35 0 0 0.2 0.2 {}
+T {TOP} 55 -35 0 1 0.2 0.2 {}
+T {SAMPLE} -55 -5 0 0 0.2 0.2 {}
+T {VDD} 55 25 0 1 0.2 0.2 {}
+T {VSS} -55 25 0 0 0.2 0.2 {}
+T {w=@w} -40 70 0 0 0.2 0.2 {}
