@@ -7,7 +7,7 @@
 + REF_LN7 REF_LN6 REF_LN5 REF_LN4 REF_LN3 REF_LN2 REF_LN1 REF_LN0
 + REF_HPD REF_LND Q VALID VDD VSS
 
-* Samplers, the low copies narrower to limit hold leakage below ground
+* Samplers, narrow to limit hold leakage below ground and charge injection
 xsample_hp VINP top_hp SAMPLE VDD VSS sar_sample w=1.5
 xsample_lp VINP top_lp SAMPLE VDD VSS sar_sample w=1.5
 xsample_hn VINN top_hn SAMPLE VDD VSS sar_sample w=1.5
