@@ -220,16 +220,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 2
     }
     set bench [lindex $argv 0]
-    if {[llength $argv] > 1} {
-        set path [lindex $argv 1]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) $bench.txt]
-    } else {
-        puts stderr "SIGNOFF_DIR is not set and no file was given"
-        exit 2
-    }
-    if {[catch {conversion::report [conversion::from_fixture [waveform::read_table $path]] \
-            [expr {$bench eq "convert"}]} message]} {
+    if {[catch {
+        set table [waveform::read_table [waveform::input_path [lrange $argv 1 end] $bench.txt]]
+        conversion::report [conversion::from_fixture $table] [expr {$bench eq "convert"}]
+    } message]} {
         puts stderr "conversion: $message"
         exit 1
     }

@@ -78,15 +78,7 @@ proc power::report {table} {
 
 # Run as the power bench's post script
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] > 0} {
-        set path [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) power.txt]
-    } else {
-        puts stderr "SIGNOFF_DIR is not set and no file was given"
-        exit 2
-    }
-    if {[catch {power::report [power::from_fixture [waveform::read_table $path]]} message]} {
+    if {[catch {power::report [power::from_fixture [waveform::read_table [waveform::input_path $argv power.txt]]]} message]} {
         puts stderr "power: $message"
         exit 1
     }

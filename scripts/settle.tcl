@@ -48,15 +48,7 @@ proc settle::report {table} {
 
 # Run as the settle bench's post script
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] > 0} {
-        set path [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) settle.txt]
-    } else {
-        puts stderr "SIGNOFF_DIR is not set and no file was given"
-        exit 2
-    }
-    if {[catch {settle::report [waveform::read_table $path]} message]} {
+    if {[catch {settle::report [waveform::read_table [waveform::input_path $argv settle.txt]]} message]} {
         puts stderr "settle: $message"
         exit 1
     }

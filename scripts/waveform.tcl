@@ -151,3 +151,14 @@ proc waveform::max_of {values} {
     }
     return $result
 }
+
+# Input file of a post script, from its argument or else from the run folder
+proc waveform::input_path {arguments name} {
+    if {[llength $arguments] > 0} {
+        return [lindex $arguments 0]
+    }
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        return [file join $::env(SIGNOFF_DIR) $name]
+    }
+    error "SIGNOFF_DIR is not set and no file was given"
+}

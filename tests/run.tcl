@@ -87,6 +87,16 @@ expect_error "time running backwards fails" {waveform::read_table [file join $ca
 expect_error "first column not time fails" {waveform::read_table [file join $cases no_time.txt]} "*time column"
 expect_error "missing column fails" {waveform::column $ramp valid} "waveform has no column 'valid'*"
 
+expect "input path from the argument" [waveform::input_path {given.txt} run.txt] given.txt
+set saved_dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]
+set env(SIGNOFF_DIR) /runs/one
+expect "input path from the run folder" [waveform::input_path {} run.txt] /runs/one/run.txt
+unset env(SIGNOFF_DIR)
+expect_error "input path with neither fails" {waveform::input_path {} run.txt} "SIGNOFF_DIR is not set*"
+if {$saved_dir ne ""} {
+    set env(SIGNOFF_DIR) $saved_dir
+}
+
 puts "== crossings and averages"
 set times {0 1 2 3 4}
 set values {0 1 2 1 0}

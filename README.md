@@ -49,17 +49,40 @@ A conversion takes ten clock cycles: sampling in cycle 0, decisions on bits 7 to
 
 ## Results
 
-Every figure comes from the schematic, with the comparator's cells taken from the kit's C-extracted views. Nothing is drawn yet, and no figure comes from the model.
+Every figure comes from the schematic, with the comparator's cells taken from the kit's C-extracted views. Nothing is drawn yet, and no figure comes from the model. All figures below were made by one `make test` run (`signoff run signoff/punch_sar.toml`), whose table lands in build/signoff/punch_sar/spec/table.md. The corners are typical (tt, 1.1 V, 27 C), slow (ss, 1.0 V, 0 C) and fast (ff, 1.2 V, 70 C).
 
-| Row | Limit | Typical | Slow | Fast | Run |
+| Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| convert_typical, code error | at most 2 LSB | 0.6 LSB at both common modes | | | `signoff sim signoff/punch_sar.toml convert --corner typical` |
-| oxide_stress | at most 1.8 V | 1.40 V | | | the same convert runs |
-| sampling_settling | at most 2 mV | 0.57 mV | | | `signoff sim signoff/punch_sar.toml settle --corner typical` |
-| power_fast | at most 2 uW | 1.21 uW | | | `signoff sim signoff/punch_sar.toml power --corner typical` |
-| power_lp (stretch) | at most 0.1 uW | 0.045 uW | | | the same power run |
+| convert_typical, convert_corners | at most 2 LSB | 0.6 LSB | not measured, 5 decisions unresolved | 0.6 LSB | convert |
+| dc_codes | at most 2 LSB | 0 LSB | 0 LSB where measured, 8 of 18 runs not measured at cm_pos 0 and 1 | 0 LSB | dc |
+| oxide_stress | at most 1.8 V | 1.40 V | 1.40 V | 1.46 V | convert |
+| sampling_settling | at most 2 mV | 0.57 mV | 0.46 mV | 1.03 mV | settle |
+| comparator_delay_fast | at most 200 ns | 141 ns | 2924 ns | 22 ns | cmp_delay |
+| comparator_delay_lp | at most 1000 ns | 235 ns | 4884 ns | 36 ns | cmp_delay |
+| comparator_mismatch | at most 300 ns | | 1232 ns, 28 samples at cm_pos 1 without an offset | | cmp_mismatch |
+| comparator_offset_sigma (stretch) | at most 10 mV | | 47 mV at cm_pos 0, 35 mV at cm_pos 0.5 | | cmp_mismatch |
+| comparator_race_threshold | exactly 1 | | 1 in all 40 samples | | cmp_mismatch |
+| power_fast | at most 2 uW | 1.21 uW | 1.13 uW | 1.49 uW | power |
+| power_lp (stretch) | at most 0.1 uW | 0.045 uW | | | power |
 
-The whole table at every corner is in build/signoff/punch_sar/ after `make test`, and the rows still open are listed in signoff/pending with their reasons.
+The comparator is the open problem. At the slow corner its stages regenerate too slowly, so conversions at the extreme common modes leave decisions unresolved, and the rows that need it stay in signoff/pending with their reasons. doc/design_notes.md records each failure met so far and doc/design_review.rst the review of the plan.
+
+## Run time
+
+Every ngspice run uses one thread. Times are wall times of single runs in the same `make test`, with eight runs at once on eight cores.
+
+| Bench | Runs | Each, mean | Each, longest | Budget |
+|---|---|---|---|---|
+| dc | 54 | 1.2 min | 1.5 min | 2 min for a single conversion |
+| convert | 6 | 7.5 min | 8.2 min | 10 min for the longest run |
+| power | 3 | 7.7 min | 8.3 min | 10 min |
+| cmp_mismatch | 160 | 0.7 min | 1.5 min | |
+| cmp_sweep | 6 | 1.3 min | 1.5 min | |
+| settle | 6 | 0.4 min | 0.5 min | |
+| cmp_delay | 15 | 0.2 min | 0.2 min | |
+| planted fault (convert) | 2 | 6.5 min | 6.6 min | |
+
+The whole `make test` took 43 min on eight cores against a budget of 30 min: 37 min for the rows and 7 min for the planted fault. The mismatch runs take a third of the CPU time (108 min), because the comparator's decisions are timed at reltol 1e-5, and the dc runs another 62 min.
 
 ## Use
 

@@ -14,6 +14,8 @@ Each entry is a failure met while building punch-sar, with its cause and the fix
 
 **The NAND3 stage loses its gain at the top of the range.** At cm_pos 1 the NAND3 input gates sit near VDD and act as closed switches, so the clock and cross-coupled devices set the current and the mismatch offset exceeds 250 mV at the slow corner. The dc bench at the slow corner, cm_pos 1, converted +VREF/2 to 127. Not fixed yet. The NAND3 inputs need to sit near 0.6 to 0.8 V, or the devices must grow.
 
+**The dc bench at the slow corner.** In the first full `make test` the dc bench at the slow corner and mid common mode (cm_pos 0.5) converted all six inputs with no code error. In fast mode each run left exactly one decision unresolved, the one whose residue is zero because 0 and +-VREF/2 lie on transitions, and the slowest resolved decision took 110 to 143 ns. In low-power mode the slowest took 89 to 218 ns. At cm_pos 0 and 1 the fast-mode runs left 4 or 5 decisions unresolved (slowest resolved 161 to 206 ns), and at cm_pos 0 the low-power runs at +-VREF/2 left 2, so those 8 runs give no code error. The same comparator limit leaves convert unmeasured at the slow corner.
+
 ## Sampler
 
 **The plain bootstrap overstressed its switch.** With 0.5 to 2 pF on VIN, G to TOP reached 2.0 to 2.1 V while the top plate lagged the input. A clamp (MK1, MK2) now pulls CB toward TOP, which gives at most 1.51 V.
