@@ -16,12 +16,14 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
 .PHONY: all build netlists rtl unit test clean
 
+include layout/layout.mk
+
 all: build
 	@echo "== main job: one fast conversion of each test input at the typical corner"
 	signoff sim signoff/punch_sar.toml demo --corner typical
 	@cat build/signoff/punch_sar.sim.demo/spec/demo/typical/post.log
 
-build: netlists spice/sar_cdac.spice rtl
+build: netlists spice/sar_cdac.spice rtl layout
 
 # Netlist xschem leaves
 netlists: $(NETLISTS)

@@ -1,6 +1,10 @@
 Comparator delay at one common mode
 
 .include "$ROOT/build/xschem/sar_comparator.spice"
+.include "$ROOT/build/xschem/sar_sample.spice"
+.include "$ROOT/spice/sar_cdac.spice"
+.include "$ROOT/spice/sar_well_bias.spice"
+.include "$ROOT/spice/sar_well_parasitics.spice"
 
 * Common mode and overdrive
 .param cm_frac=0.5
@@ -16,6 +20,15 @@ Comparator delay at one common mode
 .param start4={clock3+window1+rest} clock4={start4+track+gap}
 .param stop={clock4+window1+rest}
 .csparam stop={stop} overdrive={overdrive} common={cm}
+
+* Run control
+* Each evaluation is sampled at the configuration's tolerance and timed at a tight one, from 10 ns
+* before CLKC rises until VALID rises. The run ends once the last window closes.
+* Options given while a run is paused take effect on resume only in a run started by run, so the
+* deck runs its .tran line.
+.csparam half={vdd/2} ahead=10n
+.csparam clock1={clock1} clock2={clock2} clock3={clock3} clock4={clock4} window4={window4} window1={window1}
+.tran 1n {stop} 0 500n
 
 * Supply and reference
 vdd vdd 0 {vdd}
@@ -60,14 +73,55 @@ xdac_ln top_ln vref vref vref vref vref vref vref vref vref sar_cdac
 
 * Comparator
 * Q drives one flip-flop D input and its wire, about 4 fF estimated. VALID has a probe.
-xcmp top_hp top_hn top_lp top_ln clkc fast q valid vdd 0 sar_comparator
+xcmp top_hp top_hn top_lp top_ln clkc fast q valid vdd 0 pwell_bias nwell_bias sar_comparator
 cq q 0 4f
 cvalid valid 0 2f
 
+* Well bias and the wells' bipolars, as in the ADC core
+xwell_bias pwell_bias nwell_bias vdd 0 sar_well_bias
+xwells pwell_bias nwell_bias vdd 0 sar_well_parasitics
+
 .control
-option reltol=1e-5 trtol=1
 save v(vdd) v(fast) v(clkc) v(valid) v(q) v(top_hp) v(top_hn) v(top_lp) v(top_ln) v(inp_source) v(inn_source)
-tran 1n $&stop 0 500n
+option klu
+compose clocks values $&clock1 $&clock2 $&clock3 $&clock4
+compose windows values $&window4 $&window4 $&window1 $&window1
+let evaluation = 0
+let until = 0
+let close = 0
+let ended = 0
+while evaluation < 4
+  let close = clocks[evaluation] + windows[evaluation] - 1n
+
+  * Sample at the eased tolerance
+  let until = clocks[evaluation] - ahead
+  option reltol=1e-4 trtol=7
+  stop when v(clkc) < $&half when time > $&until
+  if evaluation = 0
+    run
+  else
+    resume
+  end
+  delete all
+
+  * Decide at the tight tolerance
+  let until = clocks[evaluation]
+  option reltol=1e-5 trtol=1
+  stop when v(valid) > $&half when time > $&until when time < $&close
+  stop when v(clkc) < $&half when time > $&close
+  resume
+  delete all
+
+  * Ease the rest of the window
+  let ended = time[length(time) - 1]
+  if ended < close
+    option reltol=1e-4 trtol=7
+    stop when v(clkc) < $&half when time > $&close
+    resume
+    delete all
+  end
+  let evaluation = evaluation + 1
+end
 
 * Write the waveform
 set wr_singlescale

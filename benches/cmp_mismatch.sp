@@ -1,19 +1,26 @@
 Comparator offset and decision time of one mismatch sample
 
 .include "$ROOT/build/xschem/sar_comparator.spice"
+.include "$ROOT/build/xschem/sar_sample.spice"
+.include "$ROOT/spice/sar_cdac.spice"
+.include "$ROOT/spice/sar_well_bias.spice"
+.include "$ROOT/spice/sar_well_parasitics.spice"
 
 * Operating point
 * The input common mode is 0.25 V + cm_pos * (VDD - 0.5 V). Both DAC copies of each side sample it
-* and then take the first trial code, 1000 0000, which shifts the high copies up and the low copies
-* down by about VREF/2.
+* in the logic's sampling state (high copies 1110 0000, low copies 1001 1111) and then take the
+* first trial code, 1000 0000, which shifts the high copies down by 3 VREF/8 and the low copies
+* down by VREF/8.
 .param cm_pos=0.5 sweep=0
 .param vcm={0.25+cm_pos*(vdd-0.5)}
 
 * Search and sweep
-.param range=250m halvings=11 overdrive=4m span=20m spacing=2m
+* Nine halvings of +-250 mV place the offset within 1 mV.
+.param range=250m halvings=9 overdrive=4m span=20m spacing=2m
 
 * Timing of one sample and decision
-.param edge=0.3n rest=200n track=300n settle=50n window=3u
+* A decision still open after 1 us has already missed its 300 ns row, so the window ends there.
+.param edge=0.3n rest=200n track=300n settle=50n window=1u
 .param switch_at={rest+track+5n} clock_at={rest+track+settle} cycle={rest+track+settle+window+20n}
 .csparam cycle={cycle} clock_at={clock_at} window={window} half={vdd/2} common={vcm}
 .csparam range={range} halvings={halvings} overdrive={overdrive} span={span} spacing={spacing} sweep={sweep}
@@ -23,6 +30,16 @@ Comparator offset and decision time of one mismatch sample
 * the offset in place of the offset itself.
 .param sweep_points=24
 .csparam sweep_points={sweep_points}
+
+* Run control
+* Each evaluation is sampled at the configuration's tolerance and decided at a tight one, from 10 ns
+* before CLKC rises until VALID rises. The held inputs move by microvolts with the tolerance, while
+* the trip point moves by millivolts. A run stops 10 ns after VALID rises, or once CLKC falls on an
+* open decision. Options given while a run is paused take effect on resume only in a run started
+* by run, so every run uses the .tran line below.
+.param follow=10n ahead=10n
+.csparam follow={follow} ahead={ahead} tighten={clock_at-ahead} late={clock_at+window-1n}
+.tran 1n {(sweep_points+1)*cycle} 0 500n
 
 * Supply and reference
 vdd vdd 0 {vdd}
@@ -97,14 +114,16 @@ rclkc clkc_source clkc 200
 rfast vdd fast 200
 
 * Bottom plates
-* High copies sample on VSS and low copies on VREF. The plates that the first trial code moves
-* are driven from bench sources behind 500 ohm, the rest sit on their sampling rails.
+* The plates that the first trial code moves are driven from bench sources, each copy's group
+* behind 500 ohm, and the rest sit on their rails.
 vrise rise_source 0 pulse(0 {vref} {switch_at} 2n 2n {cycle-switch_at+rest/4} {cycle})
 vfall fall_source 0 pulse({vref} 0 {switch_at} 2n 2n {cycle-switch_at+rest/4} {cycle})
-rplates_hp rise_source plates_hp 500
-rplate_hn rise_source plate_hn 500
-rplate_lp fall_source plate_lp 500
-rplates_ln fall_source plates_ln 500
+rrising_hp rise_source rising_hp 500
+rfalling_hp fall_source falling_hp 500
+rfalling_hn fall_source falling_hn 500
+rrising_lp rise_source rising_lp 500
+rfalling_lp fall_source falling_lp 500
+rfalling_ln fall_source falling_ln 500
 
 * Samplers, sized as in the ADC core
 xsample_hp inp top_hp sample vdd 0 sar_sample w=1.5
@@ -113,25 +132,28 @@ xsample_lp inp top_lp sample vdd 0 sar_sample w=1.5
 xsample_ln inn top_ln sample vdd 0 sar_sample w=1.5
 
 * DAC copies
-xdac_hp top_hp 0 plates_hp plates_hp plates_hp plates_hp plates_hp plates_hp plates_hp plates_hp sar_cdac
-xdac_hn top_hn plate_hn 0 0 0 0 0 0 0 0 sar_cdac
-xdac_lp top_lp plate_lp vref vref vref vref vref vref vref vref sar_cdac
-xdac_ln top_ln vref plates_ln plates_ln plates_ln plates_ln plates_ln plates_ln plates_ln plates_ln sar_cdac
+xdac_hp top_hp falling_hp vref vref rising_hp rising_hp rising_hp rising_hp rising_hp rising_hp sar_cdac
+xdac_hn top_hn vref falling_hn falling_hn 0 0 0 0 0 0 sar_cdac
+xdac_lp top_lp falling_lp rising_lp rising_lp vref vref vref vref vref vref sar_cdac
+xdac_ln top_ln vref 0 0 falling_ln falling_ln falling_ln falling_ln falling_ln falling_ln sar_cdac
 
 * Comparator, fast mode
 * Q drives one flip-flop D input and its wire, about 4 fF estimated. VALID has a probe.
-xcmp top_hp top_hn top_lp top_ln clkc fast q valid vdd 0 sar_comparator
+xcmp top_hp top_hn top_lp top_ln clkc fast q valid vdd 0 pwell_bias nwell_bias sar_comparator
 cq q 0 4f
 cvalid valid 0 2f
+
+* Well bias and the wells' bipolars, as in the ADC core
+xwell_bias pwell_bias nwell_bias vdd 0 sar_well_bias
+xwells pwell_bias nwell_bias vdd 0 sar_well_parasitics
 
 .control
 save v(vdd) v(fast) v(clkc) v(valid) v(q) v(top_hp) v(top_hn) v(top_lp) v(top_ln) v(inp_source) v(inn_source)
 set wr_singlescale
 set wr_vecnames
+option klu
 
-* Declare every vector before the first analysis, since each tran starts a new plot
-let late = clock_at + window - 1n
-let stop = cycle
+* Declare every vector before the first analysis, since each run starts a new plot
 let low = -range
 let high = range
 let trial = 0
@@ -142,70 +164,127 @@ let offset = 0
 let offset_half = 0
 let offset_minus = 0
 let side = 0
-let point = 1
+let point = 0
 let residue = 0
 let evaluation = 0
+let tight = 3e-5
+let clock = 0
+let close = 0
+let ended = 0
+let until = 0
+let valid_peak = 0
+let q_end = 0
 echo "kind input_v common_v file window" > cmp_mismatch_steps.txt
 
-* Search the offset by halving
+* Search the offset by halving, then time decisions at 4 mV either side of it
 * A decision that is still open at the end of its window lies within noise of the offset, so the
 * search ends there. The post script judges every step again from its waveform.
-option reltol=3e-5 trtol=1
-while halving < halvings
-  let trial = (low + high) / 2
-  let trial_half = trial / 2
-  let trial_minus = -trial / 2
-  alter vtrial_p $&trial_half
-  alter vtrial_n $&trial_minus
-  tran 1n $&stop 0 500n
-  set file = "cmp_mismatch_search_{$&halving}.txt"
-  wrdata $file v(vdd) v(fast) v(clkc) v(valid) v(q) v(top_hp) v(top_hn) v(top_lp) v(top_ln) v(inp_source) v(inn_source)
-  echo "search $&trial $&common $file 1" >> cmp_mismatch_steps.txt
-  meas tran valid_peak max v(valid) from=$&clock_at to=$&late
-  meas tran q_end find v(q) at=$&late
-  if valid_peak < half
-    let low = trial
-    let high = trial
-    let halving = halvings
-  else
-    if q_end > half
-      let high = trial
-    else
-      let low = trial
-    end
-    let halving = halving + 1
-  end
-end
-let offset = (low + high) / 2
-
-* Time decisions at 4 mV either side of the offset
-option reltol=1e-5 trtol=1
 while side < 2
-  let trial = offset + overdrive * (1 - 2 * side)
+  if halving < halvings
+    let trial = (low + high) / 2
+  else
+    let trial = offset + overdrive * (1 - 2 * side)
+    let tight = 1e-5
+  end
   let trial_half = trial / 2
   let trial_minus = -trial / 2
   alter vtrial_p $&trial_half
   alter vtrial_n $&trial_minus
-  tran 1n $&stop 0 500n
-  set file = "cmp_mismatch_timing_{$&side}.txt"
-  wrdata $file v(vdd) v(fast) v(clkc) v(valid) v(q) v(top_hp) v(top_hn) v(top_lp) v(top_ln) v(inp_source) v(inn_source)
-  echo "timing $&trial $&common $file 1" >> cmp_mismatch_steps.txt
-  let side = side + 1
+
+  * Sample at the eased tolerance
+  option reltol=1e-4 trtol=7
+  stop when v(clkc) < $&half when time > $&tighten
+  run
+  delete all
+
+  * Decide at the tight tolerance
+  option reltol=$&tight trtol=1
+  stop when v(valid) > $&half when time > $&clock_at when time < $&late
+  stop when v(clkc) < $&half when time > $&late
+  resume
+  delete all
+  let ended = time[length(time) - 1]
+  let valid_peak = vecmax(v(valid) * (time gt clock_at))
+
+  * Let Q follow a decision
+  if ended < late
+    let until = ended + follow
+    option reltol=1e-4 trtol=7
+    stop when time > $&until
+    resume
+    delete all
+  end
+  let q_end = v(q)[length(time) - 1]
+
+  * Write the step and move the bracket
+  if halving < halvings
+    set file = "cmp_mismatch_search_{$&halving}.txt"
+    wrdata $file v(vdd) v(fast) v(clkc) v(valid) v(q) v(top_hp) v(top_hn) v(top_lp) v(top_ln) v(inp_source) v(inn_source)
+    echo "search $&trial $&common $file 1" >> cmp_mismatch_steps.txt
+    if valid_peak < half
+      let low = trial
+      let high = trial
+      let halving = halvings
+    else
+      if q_end > half
+        let high = trial
+      else
+        let low = trial
+      end
+      let halving = halving + 1
+    end
+    let offset = (low + high) / 2
+  else
+    set file = "cmp_mismatch_timing_{$&side}.txt"
+    wrdata $file v(vdd) v(fast) v(clkc) v(valid) v(q) v(top_hp) v(top_hn) v(top_lp) v(top_ln) v(inp_source) v(inn_source)
+    echo "timing $&trial $&common $file 1" >> cmp_mismatch_steps.txt
+    let side = side + 1
+  end
 end
 
 * Sweep the residue around the offset
 * Point p is evaluated in cycle p, so it is the run's evaluation p + 1.
 if sweep = 1
-  option reltol=3e-5 trtol=1
   let offset_half = offset / 2
   let offset_minus = -offset / 2
   alter vtrial_p $&offset_half
   alter vtrial_n $&offset_minus
-  let stop = (sweep_points + 1) * cycle
-  tran 1n $&stop 0 500n
+  while point <= sweep_points
+    let clock = point * cycle + clock_at
+    let close = point * cycle + late
+
+    * Sample at the eased tolerance
+    let until = clock - ahead
+    option reltol=1e-4 trtol=7
+    stop when v(clkc) < $&half when time > $&until
+    if point = 0
+      run
+    else
+      resume
+    end
+    delete all
+
+    * Decide at the tight tolerance
+    option reltol=3e-5 trtol=1
+    stop when v(valid) > $&half when time > $&clock when time < $&close
+    stop when v(clkc) < $&half when time > $&close
+    resume
+    delete all
+
+    * Ease the rest of the window once the point has decided
+    let ended = time[length(time) - 1]
+    if ended < close
+      option reltol=1e-4 trtol=7
+      stop when v(clkc) < $&half when time > $&close
+      resume
+      delete all
+    end
+    let point = point + 1
+  end
   wrdata cmp_mismatch_sweep.txt v(vdd) v(fast) v(clkc) v(valid) v(q) v(top_hp) v(top_hn) v(top_lp) v(top_ln) v(inp_source) v(inn_source)
 
   * List each point's residue as the step sources apply it
+  let point = 1
   while point <= sweep_points
     let residue = -span + (point - 1) * spacing
     if point > 10

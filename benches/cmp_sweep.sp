@@ -1,6 +1,10 @@
 Comparator delay over the whole common-mode range
 
 .include "$ROOT/build/xschem/sar_comparator.spice"
+.include "$ROOT/build/xschem/sar_sample.spice"
+.include "$ROOT/spice/sar_cdac.spice"
+.include "$ROOT/spice/sar_well_bias.spice"
+.include "$ROOT/spice/sar_well_parasitics.spice"
 
 * Common-mode steps, overdrive and strength
 * The common mode steps by at most 25 mV from 0 to VDD, and the sign of the 4 mV overdrive
@@ -16,6 +20,14 @@ Comparator delay over the whole common-mode range
 * The run goes on for one rest after the last window so that its evaluation closes.
 .param stop={lead+(steps+1)*cycle+rest}
 .csparam steps={steps} mode={mode} stop={stop} overdrive={overdrive} supply={vdd}
+
+* Run control
+* Each step is sampled at the configuration's tolerance and timed at a tight one, from 10 ns
+* before CLKC rises until VALID rises. The run ends once the last window closes.
+* Options given while a run is paused take effect on resume only in a run started by run, so the
+* deck runs its .tran line.
+.csparam half={vdd/2} cycle={cycle} first_clock={lead+low} window={window} ahead=10n
+.tran 1n {stop} 0 500n
 
 * Supply and reference
 vdd vdd 0 {vdd}
@@ -52,14 +64,54 @@ xdac_ln top_ln vref vref vref vref vref vref vref vref vref sar_cdac
 
 * Comparator
 * Q drives one flip-flop D input and its wire, about 4 fF estimated. VALID has a probe.
-xcmp top_hp top_hn top_lp top_ln clkc fast q valid vdd 0 sar_comparator
+xcmp top_hp top_hn top_lp top_ln clkc fast q valid vdd 0 pwell_bias nwell_bias sar_comparator
 cq q 0 4f
 cvalid valid 0 2f
 
+* Well bias and the wells' bipolars, as in the ADC core
+xwell_bias pwell_bias nwell_bias vdd 0 sar_well_bias
+xwells pwell_bias nwell_bias vdd 0 sar_well_parasitics
+
 .control
-option reltol=3e-5 trtol=1
 save v(vdd) v(fast) v(clkc) v(valid) v(q) v(top_hp) v(top_hn) v(top_lp) v(top_ln) v(inp_source) v(inn_source)
-tran 1n $&stop 0 500n
+option klu
+let step = 0
+let clock = 0
+let until = 0
+let close = 0
+let ended = 0
+while step <= steps
+  let clock = first_clock + step * cycle
+  let close = clock + window - 1n
+
+  * Sample at the eased tolerance
+  let until = clock - ahead
+  option reltol=1e-4 trtol=7
+  stop when v(clkc) < $&half when time > $&until
+  if step = 0
+    run
+  else
+    resume
+  end
+  delete all
+
+  * Decide at the tight tolerance
+  option reltol=3e-5 trtol=1
+  stop when v(valid) > $&half when time > $&clock when time < $&close
+  stop when v(clkc) < $&half when time > $&close
+  resume
+  delete all
+
+  * Ease the rest of the window
+  let ended = time[length(time) - 1]
+  if ended < close
+    option reltol=1e-4 trtol=7
+    stop when v(clkc) < $&half when time > $&close
+    resume
+    delete all
+  end
+  let step = step + 1
+end
 
 * Write the waveform
 set wr_singlescale

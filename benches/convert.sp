@@ -1,5 +1,7 @@
 punch-sar convert bench: input sequence with mode changes at one extreme common mode
 .include "$ROOT/build/xschem/sar_comparator.spice"
+.include "$ROOT/spice/sar_well_bias.spice"
+.include "$ROOT/spice/sar_well_parasitics.spice"
 .include "$ROOT/spice/sar_logic_ports.spice"
 .include "$ROOT/spice/sar_core.spice"
 .include "$ROOT/spice/punch_sar.spice"
@@ -40,7 +42,8 @@ vrst rst_src 0 pwl(0 0 1.375u 0 1.38u {vdd})
 ven en_src 0 pwl(0 0 1.875u 0 1.88u {vdd})
 vmode mode_src 0 pwl(0 0 20.4u 0 20.405u {vdd} 38.4u {vdd} 38.405u 0)
 
-.tran 1n 71.2u 0 20n
+* The clock and logic edges are breakpoints, so a long step limit only coarsens the quiet stretches.
+.tran 1n 71.2u 0 100n
 .save v(vdda) v(xadc.sample) v(xadc.clkc) v(xadc.valid) v(dvalid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vinp_src) v(vinn_src) v(vref_src)
 .save v(xadc.xcore.top_hp) v(xadc.xcore.xsample_hp.g) v(xadc.xcore.xsample_hp.ct) v(xadc.xcore.xsample_hp.cb) v(xadc.xcore.xsample_hp.k) v(xadc.xcore.xsample_hp.x) v(xadc.xcore.xsample_hp.n1) v(xadc.xcore.xsample_hp.sb)
 .save v(xadc.xcore.top_lp) v(xadc.xcore.xsample_lp.g) v(xadc.xcore.xsample_lp.ct) v(xadc.xcore.xsample_lp.cb) v(xadc.xcore.xsample_lp.k) v(xadc.xcore.xsample_lp.x) v(xadc.xcore.xsample_lp.n1) v(xadc.xcore.xsample_lp.sb)
@@ -49,7 +52,9 @@ vmode mode_src 0 pwl(0 0 20.4u 0 20.405u {vdd} 38.4u {vdd} 38.405u 0)
 .save v(vinp) v(vinn)
 
 .control
+option klu
 run
+rusage time
 
 * Take the largest gate-source or gate-drain voltage of each sampler at every step
 foreach side p n

@@ -1,5 +1,7 @@
 punch-sar dc bench: one conversion of a DC input after reset and enable
 .include "$ROOT/build/xschem/sar_comparator.spice"
+.include "$ROOT/spice/sar_well_bias.spice"
+.include "$ROOT/spice/sar_well_parasitics.spice"
 .include "$ROOT/spice/sar_logic_ports.spice"
 .include "$ROOT/spice/sar_core.spice"
 .include "$ROOT/spice/punch_sar.spice"
@@ -20,11 +22,27 @@ vrst rst_src 0 pwl(0 0 {0.75 * period} 0 {0.75 * period + 5n} {vdd})
 ven en_src 0 pwl(0 0 {1.75 * period} 0 {1.75 * period + 5n} {vdd})
 vmode mode_src 0 {low_power * vdd}
 
-.tran 1n {13.5 * period} 0 20n
+* The clock and logic edges are breakpoints, so a long step limit only coarsens the quiet stretches.
+.tran 1n {13.5 * period} 0 100n
 .save v(vdda) v(xadc.sample) v(xadc.clkc) v(xadc.valid) v(dvalid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vinp_src) v(vinn_src) v(vref_src)
+.csparam half={vdd / 2} follow=20n finish={13.5 * period}
 
 .control
+option klu
+
+* Stop 20 ns after the hand-off, while DVALID is still high
+stop when v(dvalid) > $&half
 run
+delete all
+let ended = time[length(time) - 1]
+if ended < finish
+  let until = ended + follow
+  stop when time > $&until
+  resume
+  delete all
+end
+rusage time
+
 set wr_singlescale
 set wr_vecnames
 wrdata dc.txt v(vdda) v(xadc.sample) v(xadc.clkc) v(xadc.valid) v(dvalid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vinp_src) v(vinn_src) v(vref_src)

@@ -1,5 +1,7 @@
 punch-sar demo: five fast conversions back to back at mid common mode
 .include "$ROOT/build/xschem/sar_comparator.spice"
+.include "$ROOT/spice/sar_well_bias.spice"
+.include "$ROOT/spice/sar_well_parasitics.spice"
 .include "$ROOT/spice/sar_logic_ports.spice"
 .include "$ROOT/spice/sar_core.spice"
 .include "$ROOT/spice/punch_sar.spice"

@@ -1,5 +1,7 @@
 punch-sar settle bench: held top plates after a full-scale differential step
 .include "$ROOT/build/xschem/sar_comparator.spice"
+.include "$ROOT/spice/sar_well_bias.spice"
+.include "$ROOT/spice/sar_well_parasitics.spice"
 .include "$ROOT/spice/sar_core.spice"
 
 * Input common mode and timing
@@ -32,20 +34,21 @@ vsample sample_source 0 pwl(0 0 {first} 0 {first + edge} {vdd} {code} {vdd} {cod
 rsample sample_source sample 200
 vrise rise_source 0 pwl(0 0 {code} 0 {code + edge} {vdd} {return} {vdd} {return + edge} 0)
 vfall fall_source 0 pwl(0 {vdd} {code} {vdd} {code + edge} 0 {return} 0 {return + edge} {vdd})
-rrise rise_source high_p 200
-rfall fall_source low_n 200
-rhigh_n 0 high_n 200
-rlow_p vdd low_p 200
+rrise rise_source rising 200
+rfall fall_source falling 200
+rheld_low 0 held_low 200
+rheld_high vdd held_high 200
 rclkc 0 clkc 200
 rfast vdd fast 200
 
-* Analog core, at code 0 the high P and low N copies move and the others hold
+* Analog core, from the sampling state (high copies 1110 0000, low copies 1001 1111) to code 0
+* and back, which moves every select whose state differs
 xcore inp inn vref sample clkc fast
-+ high_p high_p high_p high_p high_p high_p high_p high_p
-+ high_n high_n high_n high_n high_n high_n high_n high_n
-+ low_p low_p low_p low_p low_p low_p low_p low_p
-+ low_n low_n low_n low_n low_n low_n low_n low_n
-+ high_p low_n q valid vdd 0 sar_core
++ held_high held_high held_high rising rising rising rising rising
++ falling falling falling held_low held_low held_low held_low held_low
++ held_high rising rising held_high held_high held_high held_high held_high
++ falling held_low held_low falling falling falling falling falling
++ rising falling q valid vdd 0 sar_core
 cq q 0 5f
 
 * Top plates start at the earlier input

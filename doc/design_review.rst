@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirement and the plan. They worked concrete cases through it by hand and by arithmetic, and the first finding was confirmed with single-device runs of the kit's models (ss, 0 C, 1.0 V). A second review of the revised plan added rows 16 and 17. Every fix below is in the architecture, and no limit was eased.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirement and the plan. They worked concrete cases through it by hand and by arithmetic, and the first finding was confirmed with single-device runs of the kit's models (ss, 0 C, 1.0 V). A second review of the revised plan added rows 16 and 17, and a review of the first cut, measured from a clean clone, added rows 18 to 25. Every fix below is in the architecture, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,43 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - medium
      - cmp_mismatch also runs every sample at that common mode, steps the residue across both stage offsets and requires one clean threshold.
      - cmp_mismatch (own row comparator_race_threshold)
+   * - 18
+     - At the slow corner the first cut's +-VREF/2 shift put the NOR3 inputs at ground at cm_pos 0 and the NAND3 inputs at VDD at cm_pos 1. An input device that is fully on in a three-device stack gives almost no gain, so decision times doubled as the residue halved and dc left four or five decisions unresolved.
+     - high
+     - The stages' own-type wells are forward-biased, and the sampling state was re-chosen by offset and delay: the high copies now shift down by 3 VREF/8 and the low copies by VREF/8.
+     - dc and convert at the slow corner, cmp_mismatch, the sampling-state table in the design notes
+   * - 19
+     - The comparator alone at the slow corner took 1022 ns at cm_frac 0, 2.9 us at 0.5 and 785 ns at 1 (x4, 4 mV), so the delay rows failed everywhere but cm_frac 0.75.
+     - high
+     - sar_well_bias forward-biases the NAND3 p-well and the NOR3 n-well, servoed on a replica of each stage's input device.
+     - comparator_delay_fast on the drawn comparator (sar_comparator configuration), comparator_delay_lp, cmp_sweep
+   * - 20
+     - CLKC, SAMPLE and FAST reached the analog blocks as ideal bridge ramps with the same edges at every corner, and VDDD drove nothing.
+     - medium
+     - Kit buffer cells on VDDD, simulated from their C-extracted views, drive CLKC, SAMPLE and FAST between the bridges and the core.
+     - dc and convert at every corner, powerup
+   * - 21
+     - A clean-clone CI run took 43 min on 8 cores, two thirds of it in cmp_mismatch and dc.
+     - medium
+     - Windows and searches sized by the rows they serve, and every bench's CPU time recorded in the README.
+     - the README's run-time table
+   * - 22
+     - The shifted sampling state and a bias sized for the slow corner could together take the typical fast-mode power over 2 uW.
+     - high
+     - The bias current falls at typical and at hot, the latch is not biased, and the total was measured with the bias, its bipolars and the new sampling state before the layout was used.
+     - power_fast with the well bias and the bipolars included
+   * - 23
+     - Each biased well is the base of a parasitic bipolar that no cell view contains, whose collector current could reach microwatts at typical.
+     - high
+     - npn_05v5 and pnp_05v5 devices scaled to each well's emitting diffusion stand beside the comparator in sar_core and in every comparator bench.
+     - power at every corner, powerup
+   * - 24
+     - Biasing both wells of the latch cells would forward-bias both junctions of a four-layer thyristor with no tap on either well, which can fire during power-up.
+     - high
+     - Only the stages' own-type wells are biased. The latch, the self-stop and the clock cells keep their wells tapped to VDDA and VSS, and a power-up run ramps VDDA at the slow and the fast corner.
+     - powerup_idle_current and powerup_idle_settled
+   * - 25
+     - With a reduced shift the point where neither stage is fast moves inside the input range, between the tested cm_pos 0, 0.5 and 1.
+     - medium
+     - The chosen state puts that point at cm_pos 0.5 of the slow corner, where it is measured. A sweep of cm_pos in steps of 0.05 is still to be run.
+     - cmp_mismatch and dc at cm_pos 0.5, signoff/pending

@@ -24,6 +24,12 @@ module sar_logic (
     localparam logic [5:0] LAST_FAST = 6'd9;
     localparam logic [5:0] LAST_LOW_POWER = 6'd49;
 
+    // Sampling state of the DAC copies. From it the first trial moves the high
+    // copies down by 3 VREF/8 and the low copies down by VREF/8, which keeps the
+    // NAND3 inputs out of the range above about 0.6 V where they lose gain.
+    localparam logic [7:0] HIGH_SAMPLE = 8'he0;
+    localparam logic [7:0] LOW_SAMPLE = 8'h9f;
+
     logic       reset_meta, reset_n;
     logic       mode_meta, mode_sync;
     logic       converting, frame_low_power;
@@ -110,10 +116,10 @@ module sar_logic (
             SAMPLE <= 1'b0;
             evaluate <= 1'b0;
             FAST <= 1'b1;
-            REF_HP <= 8'h00;
-            REF_HN <= 8'h00;
-            REF_LP <= 8'hff;
-            REF_LN <= 8'hff;
+            REF_HP <= HIGH_SAMPLE;
+            REF_HN <= HIGH_SAMPLE;
+            REF_LP <= LOW_SAMPLE;
+            REF_LN <= LOW_SAMPLE;
             REF_HPD <= 1'b0;
             REF_LND <= 1'b1;
             DOUT <= 8'd0;
@@ -122,10 +128,10 @@ module sar_logic (
             SAMPLE <= converting_next && cycle_next == 6'd0;
             evaluate <= in_conversion_next;
             FAST <= !(frame_low_power_next && mode_meta);
-            REF_HP <= in_conversion_next ? ~trial_next : 8'h00;
-            REF_HN <= in_conversion_next ? trial_next : 8'h00;
-            REF_LP <= in_conversion_next ? ~trial_next : 8'hff;
-            REF_LN <= in_conversion_next ? trial_next : 8'hff;
+            REF_HP <= in_conversion_next ? ~trial_next : HIGH_SAMPLE;
+            REF_HN <= in_conversion_next ? trial_next : HIGH_SAMPLE;
+            REF_LP <= in_conversion_next ? ~trial_next : LOW_SAMPLE;
+            REF_LN <= in_conversion_next ? trial_next : LOW_SAMPLE;
             REF_HPD <= in_conversion_next;
             REF_LND <= !in_conversion_next;
             DVALID <= test_bit == 8'b0000_0001;

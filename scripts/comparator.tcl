@@ -23,6 +23,10 @@ namespace eval comparator {
     # The inputs are read this long before CLKC rises and Q this long before it falls
     variable guard 1e-9
 
+    # A run may end while CLKC is high, but only this long or more after VALID rose, so that Q
+    # has followed. Q is then read at the last point.
+    variable follow 5e-9
+
     # Step tables print inputs to six significant digits, so inputs are compared to 2 uV
     variable input_tolerance 2e-6
 
@@ -84,10 +88,11 @@ proc comparator::read_steps {path} {
     return $steps
 }
 
-# Every evaluation in a waveform, from CLKC rising to CLKC falling
+# Every evaluation in a waveform, from CLKC rising to CLKC falling or to the end of a run cut short
 proc comparator::windows {table} {
     variable nodes
     variable guard
+    variable follow
     set times [waveform::column $table time]
     foreach {name node} $nodes {
         set trace($name) [waveform::column $table $node]
@@ -100,11 +105,23 @@ proc comparator::windows {table} {
     set result {}
     foreach clock $rises {
         set end [waveform::first_between $falls $clock 1e99]
-        if {$end eq ""} {
-            error "the evaluation from [format %.4g $clock] s never ends"
+        if {$end ne ""} {
+            set late [expr {$end - $guard}]
+        } else {
+            # Close an evaluation that the run ended after its decision
+            set end [lindex $times end]
+            set decided [waveform::first_between $valid_rises $clock $end]
+            if {$decided eq ""} {
+                error "the evaluation from [format %.4g $clock] s never ends"
+            }
+            if {$end - $decided < $follow} {
+                error [format "the run ends %.3g ns after VALID rose at %.4g s, before Q has followed" \
+                    [expr {($end - $decided) * 1e9}] $decided]
+            }
+            set late $end
         }
+
         set held [expr {$clock - $guard}]
-        set late [expr {$end - $guard}]
         set high [expr {[waveform::value_at $times $trace(top_hp) $held] - [waveform::value_at $times $trace(top_hn) $held]}]
         set low [expr {[waveform::value_at $times $trace(top_lp) $held] - [waveform::value_at $times $trace(top_ln) $held]}]
         set applied [expr {[waveform::value_at $times $trace(source_p) $held] - [waveform::value_at $times $trace(source_n) $held]}]

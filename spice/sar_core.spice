@@ -61,8 +61,12 @@ xsw_ln1 b_ln1 REF_LN1 VREF VDD VSS sar_dac_switch wn=0.42 wtn=0.42 wtp=0.62
 xsw_ln0 b_ln0 REF_LN0 VREF VDD VSS sar_dac_switch wn=0.42 wtn=0.42 wtp=0.42
 xsw_lnd b_lnd REF_LND VREF VDD VSS sar_dac_switch wn=0.42 wtn=0.42 wtp=0.42
 
-* Comparator
-xcomparator top_hp top_hn top_lp top_ln CLKC FAST Q VALID VDD VSS sar_comparator
+* Comparator with its stages' wells forward-biased
+xcomparator top_hp top_hn top_lp top_ln CLKC FAST Q VALID VDD VSS pwell_bias nwell_bias sar_comparator
+xwell_bias pwell_bias nwell_bias VDD VSS sar_well_bias
+
+* Parasitic bipolars of the biased wells
+xwells pwell_bias nwell_bias VDD VSS sar_well_parasitics
 
 * Estimated wire load, routes from the logic and the reference spine
 cw_sample SAMPLE VSS 10f

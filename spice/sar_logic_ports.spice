@@ -11,8 +11,14 @@
 * 5 fF at the slow corner (ss, 1.0 V, 0 C). Its delays there are 2.4 ns
 * rising and 4.0 ns falling, and its 2.5 ns 10-90% rise is 3.1 ns as a
 * full-swing ramp. The input bridge stands for the input buffer, the
-* co-simulation delay for the flip-flop and the output ramp for the output
-* buffer. Levels follow the vdd parameter, so VDD is only wired through.
+* co-simulation delay for the flip-flop and the output ramp for its output
+* stage. Bridge levels follow the vdd parameter and not VDD, so SAMPLE, CLKC
+* and FAST, which time the samplers and the comparator, pass a kit buffer cell
+* on VDD, whose edges then follow the corner and the supply. The DAC selects,
+* DOUT and DVALID leave through the bridges alone. Buffering the 34 selects
+* as well made a single conversion run about a third longer, and without them
+* the samplers still open 9.6 ns before the first bottom plate moves at the
+* slow corner.
 * The input threshold is a single level because an adc_bridge reports
 * unknown between two levels, and a clock that passes through unknown
 * clocks the Verilog twice.
@@ -43,8 +49,8 @@ alogic [clk_bit rst_n_bit en_bit mode_bit q_bit]
 
 * Control output bridges
 acontrol [sample_bit clkc_bit fast_bit ref_hpd_bit ref_lnd_bit dvalid_bit]
-+ [%vd(SAMPLE VSS) %vd(CLKC VSS) %vd(FAST VSS) %vd(REF_HPD VSS) %vd(REF_LND VSS) %vd(DVALID VSS)]
-+ logic_output
++ [%vd(sample_drive VSS) %vd(clkc_drive VSS) %vd(fast_drive VSS) %vd(REF_HPD VSS)
++ %vd(REF_LND VSS) %vd(DVALID VSS)] logic_output
 adout [dout7_bit dout6_bit dout5_bit dout4_bit dout3_bit dout2_bit dout1_bit dout0_bit]
 + [%vd(DOUT7 VSS) %vd(DOUT6 VSS) %vd(DOUT5 VSS) %vd(DOUT4 VSS)
 + %vd(DOUT3 VSS) %vd(DOUT2 VSS) %vd(DOUT1 VSS) %vd(DOUT0 VSS)] logic_output
@@ -62,5 +68,16 @@ aref_lp [ref_lp7_bit ref_lp6_bit ref_lp5_bit ref_lp4_bit ref_lp3_bit ref_lp2_bit
 aref_ln [ref_ln7_bit ref_ln6_bit ref_ln5_bit ref_ln4_bit ref_ln3_bit ref_ln2_bit ref_ln1_bit ref_ln0_bit]
 + [%vd(REF_LN7 VSS) %vd(REF_LN6 VSS) %vd(REF_LN5 VSS) %vd(REF_LN4 VSS)
 + %vd(REF_LN3 VSS) %vd(REF_LN2 VSS) %vd(REF_LN1 VSS) %vd(REF_LN0 VSS)] logic_output
+
+* Drive SAMPLE with buf_4, because it gates four samplers (about 50 fF with
+* its wire), where buf_2 took 17 ns to rise at the slow corner
+xsample_buffer sample_drive VSS VSS VDD VDD SAMPLE sky130_fd_sc_hd__buf_4
+
+* Drive CLKC with buf_2, because its rising edge starts every evaluation,
+* where buf_1 into the comparator's clock gates took 14 ns at the slow corner
+xclkc_buffer clkc_drive VSS VSS VDD VDD CLKC sky130_fd_sc_hd__buf_2
+
+* Drive FAST with buf_1, because it changes only at a frame boundary
+xfast_buffer fast_drive VSS VSS VDD VDD FAST sky130_fd_sc_hd__buf_1
 
 .ends sar_logic_ports

@@ -45,6 +45,17 @@ proc comparator_run {evaluations {clock_falls 1}} {
     return $table
 }
 
+# Cut a run short, as a bench that stops once a decision is known
+proc comparator_cut {table until} {
+    set times [dict get $table time]
+    set last [expr {[lsearch -sorted -real -bisect $times $until]}]
+    set result [dict create]
+    dict for {name values} $table {
+        dict set result $name [lrange $values 0 $last]
+    }
+    return $result
+}
+
 # Edge from 0 to 1 that crosses one half exactly at a given time
 proc comparator_ramp {time at} {
     return [expr {min(1.0, max(0.0, ($time - $at + 1e-9) / 2e-9))}]
@@ -153,7 +164,29 @@ expect "Q read before CLKC falls" [dict get [lindex $found 0] q] 1.0 1e-12
 expect "FAST high read" [dict get [lindex $found 0] fast] 1
 expect "FAST low read" [dict get [lindex $found 1] fast] 0
 expect_error "an evaluation that never ends fails" {
-    comparator::windows [comparator_run {{0.004 0.004 0.004 30 1 1}} 0]
+    comparator::windows [comparator_run {{0.004 0.004 0.004 {} 1 1}} 0]
+} "*never ends"
+
+puts "== comparator evaluations ended after VALID"
+set cut [comparator::windows [comparator_cut [comparator_run {{0.004 0.0039 0.0038 37.25 1 1}} 0] 110.5e-9]]
+expect "a run cut after VALID gives one evaluation" [llength $cut] 1
+expect "VALID rise of a cut run" [dict get [lindex $cut 0] valid] 87.25e-9 1e-15
+expect "a cut run ends at its last point" [dict get [lindex $cut 0] end] 110e-9 1e-15
+expect "Q high read at the last point" [dict get [lindex $cut 0] q] 1.0 1e-12
+expect "held input of a cut run" [dict get [lindex $cut 0] low] 0.0038 1e-12
+set cut [comparator::windows [comparator_cut [comparator_run {{-0.004 -0.004 -0.004 80 0 1}} 0] 140.5e-9]]
+expect "VALID rise of a cut run, low Q" [dict get [lindex $cut 0] valid] 130e-9 1e-15
+expect "Q low read at the last point" [dict get [lindex $cut 0] q] 0.0 1e-12
+set cut [comparator::windows [comparator_cut [comparator_run {{0.004 0.004 0.004 30 1 1} {-0.004 -0.004 -0.004 20 0 1}}] 480.5e-9]]
+expect "a cut run keeps its earlier evaluations" [dict get [lindex $cut 0] end] 350e-9 1e-15
+expect "a cut run closes its last evaluation" [dict get [lindex $cut 1] valid] 470e-9 1e-15
+set cut [comparator::windows [comparator_cut [comparator_run {{0.004 0.004 0.004 37.25 1 1}} 0] 95.5e-9]]
+expect "a run cut 7.75 ns after VALID is kept" [dict get [lindex $cut 0] end] 95e-9 1e-15
+expect_error "a run cut before Q follows fails" {
+    comparator::windows [comparator_cut [comparator_run {{0.004 0.004 0.004 37.25 1 1}} 0] 90.5e-9]
+} "*ends 2.75 ns after VALID rose*"
+expect_error "a run cut before VALID fails" {
+    comparator::windows [comparator_cut [comparator_run {{0.004 0.004 0.004 37.25 1 1}} 0] 80.5e-9]
 } "*never ends"
 expect_error "a run without VALID fails" {comparator::windows [dict remove $run v(valid)]} "*no column 'v(valid)'*"
 
@@ -381,6 +414,26 @@ set steps_path [comparator_steps one_sided_steps.txt $one_sided]
 set lines [printed {comparator::report_mismatch $steps_path}]
 expect "no offset from a one-sided search" [figure $lines offset_mv] missing
 expect "no decision time from a one-sided search" [figure $lines decide_ns] missing
+
+# Stop every search and timing run 10 ns after VALID, as the bench does
+set rows {}
+set index 0
+foreach {trial q_high} {0 1 -0.125 0 -0.0625 0} {
+    comparator_write cut_search_$index.txt [comparator_cut [comparator_run [list [list $trial 0 0 5 $q_high 1]] 0] 65.5e-9]
+    lappend rows [list search $trial cut_search_$index.txt 1]
+    incr index
+}
+comparator_write cut_timing_0.txt [comparator_cut [comparator_run {{-0.02725 0 0 120 1 1}} 0] 180.5e-9]
+comparator_write cut_timing_1.txt [comparator_cut [comparator_run {{-0.03525 0 0 260 0 1}} 0] 320.5e-9]
+lappend rows {timing -0.02725 cut_timing_0.txt 1} {timing -0.03525 cut_timing_1.txt 1}
+set steps_path [comparator_steps cut_steps.txt $rows]
+set lines [printed {comparator::report_mismatch $steps_path}]
+expect "offset from runs cut after VALID" [figure $lines offset_mv] -31.25 1e-4
+expect "decision time from runs cut after VALID" [figure $lines decide_ns] 260 1e-3
+comparator_write cut_timing_1.txt [comparator_cut [comparator_run {{-0.03525 0 0 260 0 1}} 0] 312.5e-9]
+set lines [printed {catch {comparator::report_mismatch $steps_path} message}]
+expect "a timing run cut before Q follows prints no figure" [figure $lines decide_ns] missing
+expect "a timing run cut before Q follows says why" [string match "*before Q has followed" $message] 1
 
 puts "== comparator post script"
 set script [file join $root scripts comparator.tcl]

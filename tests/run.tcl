@@ -346,6 +346,9 @@ expect_error "a missing plate fails" {settle::errors_mv [dict remove [settle_run
 # Comparator bench measurements
 source [file join $root tests comparator_tests.tcl]
 
+# Power-up bench measurements
+source [file join $root tests powerup_tests.tcl]
+
 puts "== SAR logic testbench"
 set logic_status [catch {exec tclsh [file join $root tests logic run.tcl] 2>@1} logic_output]
 foreach line [split $logic_output "\n"] {

@@ -16,7 +16,6 @@ T {High-side NAND3 stages} 0 -520 0 0 0.4 0.4 {}
 T {Low-side NOR3 stages} 0 -200 0 0 0.4 0.4 {}
 T {Reports and lock-out} 0 120 0 0 0.4 0.4 {}
 T {Output latch} 1400 120 0 0 0.4 0.4 {}
-T {Estimated wire loads} 0 560 0 0 0.4 0.4 {}
 T {About 0.15 fF for each micrometre of route between cells} 0 600 0 0 0.25 0.25 {}
 C {ipin.sym} -340 -800 0 0 {name=p1 lab=INP_H}
 C {ipin.sym} -340 -760 0 0 {name=p2 lab=INN_H}
@@ -28,6 +27,8 @@ C {opin.sym} -340 -560 0 0 {name=p7 lab=Q}
 C {opin.sym} -340 -520 0 0 {name=p8 lab=VALID}
 C {iopin.sym} -340 -480 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -340 -440 0 0 {name=p10 lab=VSS}
+C {iopin.sym} -340 -400 0 0 {name=p11 lab=PWELL_BIAS}
+C {iopin.sym} -340 -360 0 0 {name=p12 lab=NWELL_BIAS}
 C {sky130_stdcells/inv_1.sym} 100 -740 0 0 {name=xfast_n VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 T {x1, FAST is static in a frame} 40 -680 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand4_1.sym} 400 -740 0 0 {name=xeval4_n VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
@@ -38,37 +39,37 @@ C {sky130_stdcells/nand4_1.sym} 960 -740 0 0 {name=xeval1_n VGND=VSS VNB=VSS VPB
 T {x1, two nor3_1 clock pins} 900 -660 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 1220 -740 0 0 {name=xeval1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 T {x1, two nand3_1 clock pins} 1160 -680 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand3_1.sym} 100 -420 0 0 {name=xdummy_h4a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand3_1.sym} 100 -420 0 0 {name=xdummy_h4a VGND=VSS VNB=PWELL_BIAS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 T {row-end dummy} 40 -360 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand3_4.sym} 400 -420 0 0 {name=xhigh_p4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand3_4.sym} 400 -420 0 0 {name=xhigh_p4 VGND=VSS VNB=PWELL_BIAS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 T {x4, fast-mode strength} 340 -360 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand3_4.sym} 700 -420 0 0 {name=xhigh_n4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand3_4.sym} 700 -420 0 0 {name=xhigh_n4 VGND=VSS VNB=PWELL_BIAS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 T {x4, fast-mode strength} 640 -360 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand3_1.sym} 1000 -420 0 0 {name=xdummy_h4b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand3_1.sym} 1000 -420 0 0 {name=xdummy_h4b VGND=VSS VNB=PWELL_BIAS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 T {row-end dummy} 940 -360 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand3_1.sym} 1300 -420 0 0 {name=xdummy_h1a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand3_1.sym} 1300 -420 0 0 {name=xdummy_h1a VGND=VSS VNB=PWELL_BIAS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 T {row-end dummy} 1240 -360 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand3_1.sym} 1600 -420 0 0 {name=xhigh_p1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand3_1.sym} 1600 -420 0 0 {name=xhigh_p1 VGND=VSS VNB=PWELL_BIAS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 T {x1, low-power strength} 1540 -360 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand3_1.sym} 1900 -420 0 0 {name=xhigh_n1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand3_1.sym} 1900 -420 0 0 {name=xhigh_n1 VGND=VSS VNB=PWELL_BIAS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 T {x1, low-power strength} 1840 -360 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand3_1.sym} 2200 -420 0 0 {name=xdummy_h1b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand3_1.sym} 2200 -420 0 0 {name=xdummy_h1b VGND=VSS VNB=PWELL_BIAS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 T {row-end dummy} 2140 -360 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor3_1.sym} 100 -100 0 0 {name=xdummy_l4a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor3_1.sym} 100 -100 0 0 {name=xdummy_l4a VGND=VSS VNB=VSS VPB=NWELL_BIAS VPWR=VDD prefix=sky130_fd_sc_hd__ }
 T {row-end dummy} 40 -40 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor3_4.sym} 400 -100 0 0 {name=xlow_p4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor3_4.sym} 400 -100 0 0 {name=xlow_p4 VGND=VSS VNB=VSS VPB=NWELL_BIAS VPWR=VDD prefix=sky130_fd_sc_hd__ }
 T {x4, fast-mode strength} 340 -40 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor3_4.sym} 700 -100 0 0 {name=xlow_n4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor3_4.sym} 700 -100 0 0 {name=xlow_n4 VGND=VSS VNB=VSS VPB=NWELL_BIAS VPWR=VDD prefix=sky130_fd_sc_hd__ }
 T {x4, fast-mode strength} 640 -40 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor3_1.sym} 1000 -100 0 0 {name=xdummy_l4b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor3_1.sym} 1000 -100 0 0 {name=xdummy_l4b VGND=VSS VNB=VSS VPB=NWELL_BIAS VPWR=VDD prefix=sky130_fd_sc_hd__ }
 T {row-end dummy} 940 -40 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor3_1.sym} 1300 -100 0 0 {name=xdummy_l1a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor3_1.sym} 1300 -100 0 0 {name=xdummy_l1a VGND=VSS VNB=VSS VPB=NWELL_BIAS VPWR=VDD prefix=sky130_fd_sc_hd__ }
 T {row-end dummy} 1240 -40 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor3_1.sym} 1600 -100 0 0 {name=xlow_p1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor3_1.sym} 1600 -100 0 0 {name=xlow_p1 VGND=VSS VNB=VSS VPB=NWELL_BIAS VPWR=VDD prefix=sky130_fd_sc_hd__ }
 T {x1, low-power strength} 1540 -40 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor3_1.sym} 1900 -100 0 0 {name=xlow_n1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor3_1.sym} 1900 -100 0 0 {name=xlow_n1 VGND=VSS VNB=VSS VPB=NWELL_BIAS VPWR=VDD prefix=sky130_fd_sc_hd__ }
 T {x1, low-power strength} 1840 -40 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor3_1.sym} 2200 -100 0 0 {name=xdummy_l1b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor3_1.sym} 2200 -100 0 0 {name=xdummy_l1b VGND=VSS VNB=VSS VPB=NWELL_BIAS VPWR=VDD prefix=sky130_fd_sc_hd__ }
 T {row-end dummy} 2140 -40 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 100 220 0 0 {name=xlow_set_n VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 T {x1, equal load on each output} 40 280 0 0 0.2 0.2 {}
@@ -94,37 +95,6 @@ C {sky130_stdcells/inv_1.sym} 1780 340 0 0 {name=xq VGND=VSS VNB=VSS VPB=VDD VPW
 T {x1, one flip-flop input} 1720 400 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} 2100 220 0 0 {name=xvalid VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 T {x1, self-stop and probe} 2040 280 0 0 0.2 0.2 {}
-C {capa.sym} 40 700 0 0 {name=Cwire1 m=1 value=3f}
-C {capa.sym} 120 700 0 0 {name=Cwire2 m=1 value=3f}
-C {capa.sym} 200 700 0 0 {name=Cwire3 m=1 value=3f}
-C {capa.sym} 280 700 0 0 {name=Cwire4 m=1 value=3f}
-C {capa.sym} 360 700 0 0 {name=Cwire5 m=1 value=3f}
-C {capa.sym} 440 700 0 0 {name=Cwire6 m=1 value=1f}
-C {capa.sym} 520 700 0 0 {name=Cwire7 m=1 value=1f}
-C {capa.sym} 600 700 0 0 {name=Cwire8 m=1 value=3f}
-C {capa.sym} 680 700 0 0 {name=Cwire9 m=1 value=3f}
-C {capa.sym} 760 700 0 0 {name=Cwire10 m=1 value=2f}
-C {capa.sym} 840 700 0 0 {name=Cwire11 m=1 value=2f}
-C {capa.sym} 920 700 0 0 {name=Cwire12 m=1 value=3f}
-C {capa.sym} 1000 700 0 0 {name=Cwire13 m=1 value=3f}
-C {capa.sym} 1080 700 0 0 {name=Cwire14 m=1 value=2f}
-C {capa.sym} 1160 700 0 0 {name=Cwire15 m=1 value=2f}
-C {capa.sym} 1240 700 0 0 {name=Cwire16 m=1 value=3f}
-C {capa.sym} 1320 700 0 0 {name=Cwire17 m=1 value=3f}
-C {capa.sym} 1400 700 0 0 {name=Cwire18 m=1 value=2f}
-C {capa.sym} 1480 700 0 0 {name=Cwire19 m=1 value=2f}
-C {capa.sym} 1560 700 0 0 {name=Cwire20 m=1 value=1f}
-C {capa.sym} 1640 700 0 0 {name=Cwire21 m=1 value=1f}
-C {capa.sym} 1720 700 0 0 {name=Cwire22 m=1 value=1f}
-C {capa.sym} 1800 700 0 0 {name=Cwire23 m=1 value=1f}
-C {capa.sym} 1880 700 0 0 {name=Cwire24 m=1 value=2f}
-C {capa.sym} 1960 700 0 0 {name=Cwire25 m=1 value=2f}
-C {capa.sym} 2040 700 0 0 {name=Cwire26 m=1 value=1f}
-C {capa.sym} 2120 700 0 0 {name=Cwire27 m=1 value=1f}
-C {capa.sym} 2200 700 0 0 {name=Cwire28 m=1 value=1f}
-C {capa.sym} 2280 700 0 0 {name=Cwire29 m=1 value=1f}
-C {capa.sym} 2360 700 0 0 {name=Cwire30 m=1 value=1f}
-C {capa.sym} 2440 700 0 0 {name=Cwire31 m=1 value=1f}
 N 60 -740 40 -740 {lab=FAST}
 N 140 -740 160 -740 {lab=FAST_N}
 N 340 -800 320 -800 {lab=CLKC}
@@ -244,68 +214,6 @@ N 1820 340 1840 340 {lab=Q}
 N 2040 200 2020 200 {lab=WON_SET_N}
 N 2040 240 2020 240 {lab=WON_RESET_N}
 N 2160 220 2180 220 {lab=VALID}
-N 40 670 40 650 {lab=INP_H}
-N 40 730 40 750 {lab=VSS}
-N 120 670 120 650 {lab=INN_H}
-N 120 730 120 750 {lab=VSS}
-N 200 670 200 650 {lab=INP_L}
-N 200 730 200 750 {lab=VSS}
-N 280 670 280 650 {lab=INN_L}
-N 280 730 280 750 {lab=VSS}
-N 360 670 360 650 {lab=CLKC}
-N 360 730 360 750 {lab=VSS}
-N 440 670 440 650 {lab=FAST}
-N 440 730 440 750 {lab=VSS}
-N 520 670 520 650 {lab=FAST_N}
-N 520 730 520 750 {lab=VSS}
-N 600 670 600 650 {lab=EVAL4}
-N 600 730 600 750 {lab=VSS}
-N 680 670 680 650 {lab=EVAL4_N}
-N 680 730 680 750 {lab=VSS}
-N 760 670 760 650 {lab=EVAL1}
-N 760 730 760 750 {lab=VSS}
-N 840 670 840 650 {lab=EVAL1_N}
-N 840 730 840 750 {lab=VSS}
-N 920 670 920 650 {lab=HIGH_P4}
-N 920 730 920 750 {lab=VSS}
-N 1000 670 1000 650 {lab=HIGH_N4}
-N 1000 730 1000 750 {lab=VSS}
-N 1080 670 1080 650 {lab=HIGH_P1}
-N 1080 730 1080 750 {lab=VSS}
-N 1160 670 1160 650 {lab=HIGH_N1}
-N 1160 730 1160 750 {lab=VSS}
-N 1240 670 1240 650 {lab=LOW_P4}
-N 1240 730 1240 750 {lab=VSS}
-N 1320 670 1320 650 {lab=LOW_N4}
-N 1320 730 1320 750 {lab=VSS}
-N 1400 670 1400 650 {lab=LOW_P1}
-N 1400 730 1400 750 {lab=VSS}
-N 1480 670 1480 650 {lab=LOW_N1}
-N 1480 730 1480 750 {lab=VSS}
-N 1560 670 1560 650 {lab=LOW_SET_N}
-N 1560 730 1560 750 {lab=VSS}
-N 1640 670 1640 650 {lab=LOW_RESET_N}
-N 1640 730 1640 750 {lab=VSS}
-N 1720 670 1720 650 {lab=SET}
-N 1720 730 1720 750 {lab=VSS}
-N 1800 670 1800 650 {lab=RESET}
-N 1800 730 1800 750 {lab=VSS}
-N 1880 670 1880 650 {lab=WON_SET_N}
-N 1880 730 1880 750 {lab=VSS}
-N 1960 670 1960 650 {lab=WON_RESET_N}
-N 1960 730 1960 750 {lab=VSS}
-N 2040 670 2040 650 {lab=WON_SET}
-N 2040 730 2040 750 {lab=VSS}
-N 2120 670 2120 650 {lab=WON_RESET}
-N 2120 730 2120 750 {lab=VSS}
-N 2200 670 2200 650 {lab=LATCH_Q}
-N 2200 730 2200 750 {lab=VSS}
-N 2280 670 2280 650 {lab=LATCH_QB}
-N 2280 730 2280 750 {lab=VSS}
-N 2360 670 2360 650 {lab=Q}
-N 2360 730 2360 750 {lab=VSS}
-N 2440 670 2440 650 {lab=VALID}
-N 2440 730 2440 750 {lab=VSS}
 C {lab_pin.sym} 40 -740 0 0 {name=l1 sig_type=std_logic lab=FAST}
 C {lab_pin.sym} 160 -740 0 1 {name=l2 sig_type=std_logic lab=FAST_N}
 C {lab_pin.sym} 320 -800 0 0 {name=l3 sig_type=std_logic lab=CLKC}
@@ -425,65 +333,3 @@ C {lab_pin.sym} 1840 340 0 1 {name=l116 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 2020 200 0 0 {name=l117 sig_type=std_logic lab=WON_SET_N}
 C {lab_pin.sym} 2020 240 0 0 {name=l118 sig_type=std_logic lab=WON_RESET_N}
 C {lab_pin.sym} 2180 220 0 1 {name=l119 sig_type=std_logic lab=VALID}
-C {lab_pin.sym} 40 650 3 0 {name=l120 sig_type=std_logic lab=INP_H}
-C {lab_pin.sym} 40 750 1 0 {name=l121 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 120 650 3 0 {name=l122 sig_type=std_logic lab=INN_H}
-C {lab_pin.sym} 120 750 1 0 {name=l123 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 200 650 3 0 {name=l124 sig_type=std_logic lab=INP_L}
-C {lab_pin.sym} 200 750 1 0 {name=l125 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 650 3 0 {name=l126 sig_type=std_logic lab=INN_L}
-C {lab_pin.sym} 280 750 1 0 {name=l127 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 360 650 3 0 {name=l128 sig_type=std_logic lab=CLKC}
-C {lab_pin.sym} 360 750 1 0 {name=l129 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440 650 3 0 {name=l130 sig_type=std_logic lab=FAST}
-C {lab_pin.sym} 440 750 1 0 {name=l131 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 520 650 3 0 {name=l132 sig_type=std_logic lab=FAST_N}
-C {lab_pin.sym} 520 750 1 0 {name=l133 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 600 650 3 0 {name=l134 sig_type=std_logic lab=EVAL4}
-C {lab_pin.sym} 600 750 1 0 {name=l135 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 680 650 3 0 {name=l136 sig_type=std_logic lab=EVAL4_N}
-C {lab_pin.sym} 680 750 1 0 {name=l137 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 760 650 3 0 {name=l138 sig_type=std_logic lab=EVAL1}
-C {lab_pin.sym} 760 750 1 0 {name=l139 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 840 650 3 0 {name=l140 sig_type=std_logic lab=EVAL1_N}
-C {lab_pin.sym} 840 750 1 0 {name=l141 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 650 3 0 {name=l142 sig_type=std_logic lab=HIGH_P4}
-C {lab_pin.sym} 920 750 1 0 {name=l143 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1000 650 3 0 {name=l144 sig_type=std_logic lab=HIGH_N4}
-C {lab_pin.sym} 1000 750 1 0 {name=l145 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1080 650 3 0 {name=l146 sig_type=std_logic lab=HIGH_P1}
-C {lab_pin.sym} 1080 750 1 0 {name=l147 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1160 650 3 0 {name=l148 sig_type=std_logic lab=HIGH_N1}
-C {lab_pin.sym} 1160 750 1 0 {name=l149 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1240 650 3 0 {name=l150 sig_type=std_logic lab=LOW_P4}
-C {lab_pin.sym} 1240 750 1 0 {name=l151 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 650 3 0 {name=l152 sig_type=std_logic lab=LOW_N4}
-C {lab_pin.sym} 1320 750 1 0 {name=l153 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1400 650 3 0 {name=l154 sig_type=std_logic lab=LOW_P1}
-C {lab_pin.sym} 1400 750 1 0 {name=l155 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1480 650 3 0 {name=l156 sig_type=std_logic lab=LOW_N1}
-C {lab_pin.sym} 1480 750 1 0 {name=l157 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1560 650 3 0 {name=l158 sig_type=std_logic lab=LOW_SET_N}
-C {lab_pin.sym} 1560 750 1 0 {name=l159 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1640 650 3 0 {name=l160 sig_type=std_logic lab=LOW_RESET_N}
-C {lab_pin.sym} 1640 750 1 0 {name=l161 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1720 650 3 0 {name=l162 sig_type=std_logic lab=SET}
-C {lab_pin.sym} 1720 750 1 0 {name=l163 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1800 650 3 0 {name=l164 sig_type=std_logic lab=RESET}
-C {lab_pin.sym} 1800 750 1 0 {name=l165 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1880 650 3 0 {name=l166 sig_type=std_logic lab=WON_SET_N}
-C {lab_pin.sym} 1880 750 1 0 {name=l167 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1960 650 3 0 {name=l168 sig_type=std_logic lab=WON_RESET_N}
-C {lab_pin.sym} 1960 750 1 0 {name=l169 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2040 650 3 0 {name=l170 sig_type=std_logic lab=WON_SET}
-C {lab_pin.sym} 2040 750 1 0 {name=l171 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2120 650 3 0 {name=l172 sig_type=std_logic lab=WON_RESET}
-C {lab_pin.sym} 2120 750 1 0 {name=l173 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2200 650 3 0 {name=l174 sig_type=std_logic lab=LATCH_Q}
-C {lab_pin.sym} 2200 750 1 0 {name=l175 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2280 650 3 0 {name=l176 sig_type=std_logic lab=LATCH_QB}
-C {lab_pin.sym} 2280 750 1 0 {name=l177 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2360 650 3 0 {name=l178 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 2360 750 1 0 {name=l179 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2440 650 3 0 {name=l180 sig_type=std_logic lab=VALID}
-C {lab_pin.sym} 2440 750 1 0 {name=l181 sig_type=std_logic lab=VSS}

@@ -16,6 +16,37 @@ Each entry is a failure met while building punch-sar, with its cause and the fix
 
 **The dc bench at the slow corner.** In the first full `make test` the dc bench at the slow corner and mid common mode (cm_pos 0.5) converted all six inputs with no code error. In fast mode each run left exactly one decision unresolved, the one whose residue is zero because 0 and +-VREF/2 lie on transitions, and the slowest resolved decision took 110 to 143 ns. In low-power mode the slowest took 89 to 218 ns. At cm_pos 0 and 1 the fast-mode runs left 4 or 5 decisions unresolved (slowest resolved 161 to 206 ns), and at cm_pos 0 the low-power runs at +-VREF/2 left 2, so those 8 runs give no code error. The same comparator limit leaves convert unmeasured at the slow corner.
 
+**The first drawn comparator had tens of millivolts of systematic offset.** Its extracted netlist decided 4 mV the wrong way at cm_frac 0, 0.75 and 1 (x4) and at every common mode (x1), where the schematic decided all of them. The clock and evaluation wires coupled unequally onto the two nodes of each regenerative pair, for example 0.36 fF from EVAL1 onto HIGH_P1 against 0.92 fF onto HIGH_N1, and 0.23 fF from CLKC onto LOW_P4 against 1.02 fF onto LOW_N4, so every clock edge kicked a differential charge into the pair. The layout is now mirror-symmetric about one vertical axis, each pair swaps tracks at the axis, VSS fences shield the pairs from the clock cells' drops, and every pair's capacitance to every switching net agrees within 15 aF (node totals within 3 aF). cmp_delay on the extraction then gave 153 ns (x4) and 259 ns (x1) at worst, at cm_frac 0.4 (slow corner), and its area grew from 417 to 619 um2.
+
+**The NAND3 stage loses its gain above about 0.6 V at 1.0 V.** cmp_mismatch with all four inputs at one common mode (no shift, 6 samples, slow corner, drawn comparator with the well bias) gave an offset sigma of 57 mV at 0.10 V, 18 mV at 0.20 V, 6 mV at 0.35 V, 21 mV at 0.50 V and 66 mV at 0.65 V, and at 0.80 and 0.90 V every sample's offset lay beyond the 250 mV search. With its inputs near VDD the NAND3 stage is a clocked latch whose input devices are closed switches, and it still reports first. The first cut's sampling state, which shifts the high copies up by VREF/2, put the NAND3 inputs at VDD at cm_pos 1, where all six samples had offsets beyond 250 mV at the slow corner and at the fast corner.
+
+## Well bias
+
+**Forward-biased junctions without areas drew microamperes.** The kit's cell netlists and their C-extracted views give no ad, as, pd or ps, and BSIM4 then gives each junction a 1e-14 A saturation current. One 0.65 um nfet with its body at 0.6 V drew 3.6 uA this way (ss, 0 C) where its drawn junction areas give 8 nA. With ideal well sources on those views, more bias made the comparator slower (x4 at 0.40 VDD: 325 ns at 0.6 V, 463 ns at 0.7 V), because each forward-biased drain fed its output node. The drawn comparator's extraction carries the areas, so every forward-bias figure is judged on it. The bias was sized in runs of the C-extracted cells with as = ad = 0.29 w and ps = pd = 2(w + 0.29) added, a scratch model of the drawn cells and not a signoff run: with ideal sources of 0.6 V and 0.65 V on both wells the slowest x4 decision was 204 ns and 172 ns (both at 0.40 VDD, slow corner), and 274 ns and 221 ns for x1.
+
+**A fixed feed current could not serve both corners.** 0.65 V at the slow corner takes about 0.9 uA into the p-well, and the same current at the typical corner gives 0.56 V and about 1.5 uA with the collector current, so a feed by long pfets alone gave 0.47 V at the slow corner (6 nA) and rose to 0.37 V only at the fast corner. The bias is now a servo for each well: a replica of the stage's input device, at 0.4 VDD from a divider of equal lvt diodes and in the biased well, is held at a current set by a poly resistor from VDD, so the bias rises where the devices are slow and falls to zero where they are fast.
+
+**The servo's mirrors had no headroom at 1.0 V.** With pfet_01v8 mirrors the diode needed 0.9 V at the slow corner, the replica's drain fell to 0.12 V and both loops stayed at their limit (p-well 0.60 V with the driver fully on). The mirrors and the p-well driver are lvt pfets.
+
+**Raising the target raised the typical power.** Doubling the target current lifted the slow-corner bias from 0.60 and 0.58 V to 0.65 and 0.69 V, but the bias then drew 438 nA at the typical corner, 0.48 uW against its 0.4 uW budget. The reference current was halved (1960 um of xhigh_po, about 50 nA) and each loop's mirror divides the replica current by two, which gives 0.68 V (p-well) and 0.65 V (n-well) at the slow corner and 354 nA at the typical corner, where the wells sit at 0.47 and 0.26 V (idle runs of the comparator with the bias, C-extracted cells with areas added).
+
+**ngspice drops the xhigh_po temperature coefficient.** The reference resistor is simulated at its 25 C value at every corner, while the kit gives about -2.5e-3 per kelvin, so at 0 C the real reference current is about 6% lower than simulated and the slow-corner bias about 5 mV lower.
+
+## Operating points
+
+**The sampling state was chosen by offset first.** Each state was run at the slow corner with the drawn comparator and the well bias: cmp_mismatch with 6 samples and the dc bench in fast mode (study runs outside the sign-off configuration). Shifts are given for the high and the low copies, and the offset sigma and the slowest decision at offset +-4 mV for cm_pos 0, 0.5 and 1.
+
+| Shift (high, low) | cm_pos 0 | cm_pos 0.5 | cm_pos 1 | dc, slowest decision |
+|---|---|---|---|---|
+| +VREF/2, -VREF/2 (first cut) | 27 mV, 78 ns | 52 mV, 45 ns | beyond 250 mV in 6 of 6 | 187 ns, all codes right |
+| +3VREF/8, -3VREF/8 | 41 mV, 89 ns | 51 mV, 52 ns | beyond 250 mV | 205 ns, all codes right |
+| +VREF/4, -VREF/4 | 38 mV, 143 ns | 43 mV, 82 ns | beyond 250 mV in 5 of 6 | 204 ns, all codes right |
+| -VREF/2, 0 | 9 mV, 131 ns | 5 mV, 1398 ns | 21 mV, 98 ns | 5 decisions unresolved at cm_pos 0.5 |
+| -VREF/4, -VREF/8 | 21 mV, 145 ns | 10 mV, 316 ns | 51 mV, 72 ns | |
+| -3VREF/8, -VREF/8 (chosen) | 21 mV, 146 ns | 6 mV, 318 ns | 27 mV, 67 ns | 244 ns, 2 decisions unresolved at cm_pos 0.5 for +-VREF/2 |
+
+Every upward shift of the high copies leaves the ADC with offsets of hundreds of millivolts at the top of the input range, at the fast corner too, so the high copies now shift down and the low copies a little down. At the fast corner (1.2 V) the chosen state gave offset sigmas of 67, 6 and 25 mV and decisions within 10 ns. Its cost is the gap at cm_pos 0.5 of the slow corner, where the NAND3 inputs sit at 0.31 V and the NOR3 inputs at 0.44 V and neither stage is fast: the slowest decision at offset +-4 mV took 318 ns against 300 ns, and two decisions of a dc conversion stayed unresolved. Raising the NOR3 well's target current twofold resolved all but the transition decision there (234 ns), but it took the bias to 493 nA at the typical corner, so it was not kept.
+
 ## Sampler
 
 **The plain bootstrap overstressed its switch.** With 0.5 to 2 pF on VIN, G to TOP reached 2.0 to 2.1 V while the top plate lagged the input. A clamp (MK1, MK2) now pulls CB toward TOP, which gives at most 1.51 V.
