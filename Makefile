@@ -14,7 +14,7 @@ endif
 export HOME
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all build netlists rtl unit test clean
+.PHONY: all build netlists rtl unit test clean delay-png
 
 include layout/layout.mk
 
@@ -55,6 +55,11 @@ unit: rtl
 test: build unit
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# Plot the comparator delay from a sign-off run's cmp_sweep folders
+SWEEP_RUNS ?= build/signoff/punch_sar/spec/cmp_sweep
+delay-png:
+	$(PYTHON_EXE) doc/plot_delay.py $(SWEEP_RUNS) doc/comparator_delay.png
 
 clean:
 	rm -rf build

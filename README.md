@@ -4,7 +4,7 @@ punch-sar is an 8-bit differential successive-approximation ADC for harvester-po
 
 The comparator is a dynamic rail-to-rail design built from sky130_fd_sc_hd gates, after the NAND3 and NOR3 stages and dual-input SR latch of *Temperature Characterization of a Fully-synthesizable Rail-to-Rail Dynamic Voltage Comparator operating down to 0.15-V* (Aiello and Toledo, NEWCAS 2021, section II). Each input side has two copies of the binary-weighted capacitor DAC. The high copy feeds the NAND3 stages and the low copy the NOR3 stages, and the sampling state of each copy sets where its stage works during conversion: the first trial moves the high copies down by 3 VREF/8 and the low copies down by VREF/8, which keeps the NAND3 inputs below the range above about 0.6 V where that stage loses its gain. The comparator evaluates in the low half of each clock cycle, stops itself once its latch is set, and the logic takes its decision at the next rising edge.
 
-At 1.0 V and 0 C the stages' thresholds leave almost no gate drive, so sar_well_bias forward-biases the NAND3 stages' p-well and the NOR3 stages' n-well. Each well has its own servo, which holds a replica of the stage's input device, at 0.4 VDD and in the biased well, at a current set by a poly resistor. The bias therefore rises where the devices are slow and falls to nothing where they are fast: about 0.68 V (p-well) and 0.65 V (n-well) at the slow corner, 0.47 and 0.26 V at typical, and the wells float near 0.3 V and 0.05 V at the fast corner. The latch, the self-stop and the clock cells keep their wells tapped to VDDA and VSS, because biasing both wells of one cell group builds a thyristor. Each biased well is also the base of a parasitic bipolar (npn_05v5 for the p-well in its deep n-well, pnp_05v5 for the n-well over the substrate), which sar_core instantiates beside the comparator so that every bench carries its collector current.
+At 1.0 V and 0 C the stages' thresholds leave almost no gate drive, so sar_well_bias forward-biases the NAND3 stages' p-well and the NOR3 stages' n-well. Each well has its own servo, which holds a replica of the stage's input device, at 0.4 VDD and in the biased well, at a current set by a poly resistor. The bias therefore rises where the devices are slow and falls to nothing where they are fast: 0.68 V on the p-well and 0.66 V on the n-well at the slow corner and 0.36 and 0.14 V at the fast corner (powerup bench), and about 0.47 and 0.26 V at typical (idle runs recorded in doc/design_notes.md). The latch, the self-stop and the clock cells keep their wells tapped to VDDA and VSS, because biasing both wells of one cell group builds a thyristor. Each biased well is also the base of a parasitic bipolar (npn_05v5 for the p-well in its deep n-well, pnp_05v5 for the n-well over the substrate), which sar_core instantiates beside the comparator so that every bench carries its collector current.
 
 ## Block diagram
 
@@ -57,44 +57,55 @@ A conversion takes ten clock cycles: sampling in cycle 0, decisions on bits 7 to
 
 ## Results
 
-Every figure comes from the schematic, with the comparator's cells taken from the kit's C-extracted views. Nothing is drawn yet, and no figure comes from the model. All figures below were made by one `make test` run (`signoff run signoff/punch_sar.toml`), whose table lands in build/signoff/punch_sar/spec/table.md. The corners are typical (tt, 1.1 V, 27 C), slow (ss, 1.0 V, 0 C) and fast (ff, 1.2 V, 70 C).
+All figures below come from one clean-clone `.ci/run` of commit 7e77f07 (`make test`, which runs `signoff run` on signoff/punch_sar.toml and signoff/sar_comparator.toml), whose tables land in build/signoff/NAME/spec/table.md. The view column says what was simulated: E is the drawn comparator's extraction (capacitance only), and S with E is the whole circuit from its schematics and SPICE netlists with that extraction in place of the comparator. No figure comes from the model yet. The corners are typical (tt, 1.1 V, 27 C), slow (ss, 1.0 V, 0 C) and fast (ff, 1.2 V, 70 C).
 
-| Row | Limit | Typical | Slow | Fast | Bench |
-|---|---|---|---|---|---|
-| convert_typical, convert_corners | at most 2 LSB | 0.6 LSB | not measured, 5 decisions unresolved | 0.6 LSB | convert |
-| dc_codes | at most 2 LSB | 0 LSB | 0 LSB where measured, 8 of 18 runs not measured at cm_pos 0 and 1 | 0 LSB | dc |
-| oxide_stress | at most 1.8 V | 1.40 V | 1.40 V | 1.46 V | convert |
-| sampling_settling | at most 2 mV | 0.57 mV | 0.46 mV | 1.03 mV | settle |
-| comparator_delay_fast | at most 200 ns | 141 ns | 2924 ns | 22 ns | cmp_delay |
-| comparator_delay_lp | at most 1000 ns | 235 ns | 4884 ns | 36 ns | cmp_delay |
-| comparator_mismatch | at most 300 ns | | 1232 ns, 28 samples at cm_pos 1 without an offset | | cmp_mismatch |
-| comparator_offset_sigma (stretch) | at most 10 mV | | 47 mV at cm_pos 0, 35 mV at cm_pos 0.5 | | cmp_mismatch |
-| comparator_race_threshold | exactly 1 | | 1 in all 40 samples | | cmp_mismatch |
-| power_fast | at most 2 uW | 1.21 uW | 1.13 uW | 1.49 uW | power |
-| power_lp (stretch) | at most 0.1 uW | 0.045 uW | | | power |
+| Row | Limit | Typical | Slow | Fast | View | Bench |
+|---|---|---|---|---|---|---|
+| convert_typical, convert_corners | at most 2 LSB | 0.6 LSB | 0.4 LSB | 0.6 LSB | S with E | convert |
+| dc_codes | at most 2 LSB | 0 LSB | 0 LSB in 16 of 18 runs; at cm_pos 0.5 in fast mode +-VREF/2 left 2 decisions unresolved | 0 LSB | S with E | dc |
+| oxide_stress | at most 1.8 V | 1.30 V | 1.23 V | 1.38 V | S with E | convert |
+| sampling_settling | at most 2 mV | 0.55 mV | 0.41 mV | 1.01 mV | S with E | settle |
+| comparator_delay_fast | at most 200 ns | 35 ns | 149 ns | 5.5 ns | E | cmp_delay (both configurations) |
+| comparator_delay_lp | at most 1000 ns | 64 ns | 238 ns | 9.5 ns | E | cmp_delay |
+| comparator_delay_sweep_fast | at most 200 ns | 51 ns | 153 ns | 9.6 ns | E | cmp_sweep |
+| comparator_delay_sweep_lp | at most 1000 ns | 125 ns | 260 ns | 22 ns | E | cmp_sweep |
+| comparator_mismatch | at most 300 ns | | 153, 364 and 74 ns at cm_pos 0, 0.5 and 1; one sample at cm_pos 0 has its offset beyond the 250 mV search | | E | cmp_mismatch |
+| comparator_offset_sigma (stretch) | at most 10 mV | | 18.7, 37.4 and 44.5 mV at cm_pos 0, 0.5 and 1 (39, 40 and 40 samples) | | E | cmp_mismatch |
+| comparator_race_threshold | exactly 1 | | 1 in all 40 samples | | E | cmp_mismatch |
+| power_fast | at most 2 uW | 1.71 uW | | | S with E | power |
+| power_fast_corners (stretch) | at most 2 uW | 1.71 uW | 4.19 uW | 4.25 uW | S with E | power |
+| power_lp (stretch) | at most 0.1 uW | 0.42 uW | | | S with E | power |
+| powerup_code_error | at most 2 LSB | | 2 decisions unresolved at VDD/2 | 0 LSB | S with E | powerup |
+| powerup_idle_settled | 0.5 to 2 | | 1.00 | 1.03 | S with E | powerup |
+| powerup_idle_current | at most 10 uA | | 3.6 uA | 2.6 uA | S with E | powerup |
+| powerup_well_settled | at most 50 mV | | 8.4 mV | 17.2 mV | S with E | powerup |
 
-The comparator is the open problem. At the slow corner its stages regenerate too slowly, so conversions at the extreme common modes leave decisions unresolved, and the rows that need it stay in signoff/pending with their reasons. doc/design_notes.md records each failure met so far and doc/design_review.rst the review of the plan.
+At the slow corner the wells sit at 0.68 V (p-well) and 0.66 V (n-well, below VDDA) after power-up, and at the fast corner at 0.36 V and 0.14 V (powerup bench). The bias is the reason for the higher power at the slow and fast corners: at the slow corner the forward-biased wells and their bipolars draw microamperes, and at the fast corner the lvt devices of the bias leak.
+
+![Comparator delay against common mode](doc/comparator_delay.png)
+
+The comparator's delay at 4 mV against its input common mode, with all four inputs at one common mode and no DAC shift, from the cmp_sweep runs of the same CI run (E). `make delay-png SWEEP_RUNS=FOLDER` redraws it from a run's cmp_sweep folder. Both stages are weakest near 0.4 VDD, and the ADC's sampling state leaves that gap at cm_pos 0.5 of the slow corner, where dc_codes, comparator_mismatch and powerup_code_error stay open. signoff/pending lists every open row with its reason, doc/design_notes.md records each failure met and each attempt, and doc/design_review.rst the reviews of the plan and of the first cut.
 
 ## Run time
 
-Every ngspice run uses one thread. Times are wall times of single runs in the same `make test`, with eight runs at once on eight cores.
+Every ngspice run uses one thread. CPU times are ngspice's analysis times summed over the runs of the same CI run, on eight cores; power and powerup print none, so theirs are wall times of single runs.
 
-| Bench | Runs | Each, mean | Each, longest | Budget |
-|---|---|---|---|---|
-| dc | 54 | 1.2 min | 1.5 min | 2 min for a single conversion |
-| convert | 6 | 7.5 min | 8.2 min | 10 min for the longest run |
-| power | 3 | 7.7 min | 8.3 min | 10 min |
-| cmp_mismatch | 160 | 0.7 min | 1.5 min | |
-| cmp_sweep | 6 | 1.3 min | 1.5 min | |
-| settle | 6 | 0.4 min | 0.5 min | |
-| cmp_delay | 15 | 0.2 min | 0.2 min | |
-| planted fault (convert) | 2 | 6.5 min | 6.6 min | |
+| Bench | Runs | CPU, total | Longest run |
+|---|---|---|---|
+| dc | 54 | 66 min | 1.4 min |
+| convert | 6 | 43 min | 7.6 min |
+| power | 3 | about 42 min | 14.4 min |
+| cmp_mismatch | 160 | 41 min | 0.8 min |
+| powerup | 2 | about 8 min | about 4 min |
+| cmp_sweep | 6 | 3.5 min | 0.6 min |
+| cmp_delay | 15 + 15 | 2.3 min | 0.1 min |
+| settle | 6 | under 3 min | |
 
-The whole `make test` took 43 min on eight cores against a budget of 30 min: 37 min for the rows and 7 min for the planted fault. The mismatch runs take a third of the CPU time (108 min), because the comparator's decisions are timed at reltol 1e-5, and the dc runs another 62 min.
+The whole `.ci/run` took 36 min on eight cores and 215 CPU-minutes (user and system time), against aims of 30 min and 180 CPU-minutes, so it would take about 110 min on two cores. The planted faults now run in the comparator's own configuration and take under a minute.
 
 ## Use
 
-You need the machine's tools on PATH: `signoff` (the sign-off command), ngspice 45 with its Icarus co-simulation library, xschem, Icarus Verilog, tclsh and the sky130A PDK under `PDK_ROOT` (default /opt/pdk). signoff is the project's sign-off, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything failing is on the pending list.
+You need the machine's tools on PATH: `signoff` (the sign-off command), ngspice 45 with its Icarus co-simulation library, xschem, Magic, Icarus Verilog, tclsh and the sky130A PDK under `PDK_ROOT` (default /opt/pdk). The pictures need `PYTHON_EXE`, a Python with the klayout module. signoff is the project's sign-off, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything failing is on the pending list.
 
 Run the main job, which builds everything and converts five inputs back to back at the typical corner, printing each code against the ideal:
 
@@ -102,7 +113,7 @@ Run the main job, which builds everything and converts five inputs back to back 
 make
 ```
 
-Run the tests, which build everything, run the measurement scripts' unit tests and the logic testbench, then `signoff run` on every configuration in signoff/, and print signoff/pending:
+Run the tests, which build everything (the comparator layout too), run the measurement scripts' unit tests and the logic testbench, then `signoff run` on every configuration in signoff/, and print signoff/pending:
 
 ```
 make test

@@ -30,7 +30,7 @@ Each entry is a failure met while building punch-sar, with its cause and the fix
 
 **Raising the target raised the typical power.** Doubling the target current lifted the slow-corner bias from 0.60 and 0.58 V to 0.65 and 0.69 V, but the bias then drew 438 nA at the typical corner, 0.48 uW against its 0.4 uW budget. The reference current was halved (1960 um of xhigh_po, about 50 nA) and each loop's mirror divides the replica current by two, which gives 0.68 V (p-well) and 0.65 V (n-well) at the slow corner and 354 nA at the typical corner, where the wells sit at 0.47 and 0.26 V (idle runs of the comparator with the bias, C-extracted cells with areas added).
 
-**ngspice drops the xhigh_po temperature coefficient.** The reference resistor is simulated at its 25 C value at every corner, while the kit gives about -2.5e-3 per kelvin, so at 0 C the real reference current is about 6% lower than simulated and the slow-corner bias about 5 mV lower.
+**ngspice drops the xhigh_po temperature coefficient.** The reference resistor is simulated at its 25 C value at every corner, while the kit gives about -2.5e-3 per kelvin, so at 0 C the real reference current is about 6% lower than simulated and the slow-corner bias a few millivolts lower.
 
 ## Operating points
 
@@ -90,3 +90,7 @@ Every upward shift of the high copies leaves the ADC with offsets of hundreds of
 **The default tolerance flipped a comparator decision.** At the typical corner and cm_pos 1 the NAND3 stage balanced near 0.5 V and resolved a 64 mV residue the wrong way with reltol at 1e-3 (convert gave 36.6 LSB of error). The whole-circuit benches run at reltol 1e-4, which gave 0.6 LSB, and the comparator benches, which time decisions of a few millivolts, at 1e-5 or 3e-5 with trtol 1. An 18 us whole-circuit check gave the same codes at 1e-4 and 3e-5.
 
 **signoff refused a deck that used cm_pos only inside an expression.** Each deck names `{cm_pos}` (and every other row parameter) on a line of its own.
+
+**The benches spent most of their time after the answer was known.** cmp_mismatch timed every search step to the end of a 3 us window at reltol 3e-5, and dc ran on after its hand-off. The comparator benches now run tracking and settling at the configuration's tolerance, switch to the tight one from 10 ns before CLKC rises until VALID rises, and stop 10 ns after VALID; dc stops 20 ns after DVALID, and dc and convert use KLU with a 100 ns step limit. Single runs before and after gave the same codes and offsets, one offset moved by one search step, and decision times moved by at most 2.5% (6.4% for the sample whose offset moved). Per run the CPU time fell by about half for cmp_mismatch, cmp_sweep and cmp_delay, and by about a third for dc and convert. The tolerance switch relies on ngspice 45 applying options given while a run started by `run` is paused, which no check in the decks confirms.
+
+**Buffering every logic output slowed the whole circuit by a third.** With kit buffers on all 37 outputs into the core a single conversion took 37 to 43 s instead of 27 to 30 s. Only SAMPLE, CLKC and FAST, which time the samplers and the comparator, keep their buffers. Without buffers on the DAC selects the samplers still open 9.6 ns before the first bottom plate moves at the slow corner, against 13.9 ns with them (first-cut sampling state).
