@@ -101,7 +101,7 @@ Every ngspice run uses one thread. CPU times are ngspice's analysis times summed
 | cmp_delay | 15 + 15 | 2.3 min | 0.1 min |
 | settle | 6 | under 3 min | |
 
-The whole `.ci/run` took 36 min on eight cores and 215 CPU-minutes (user and system time), against aims of 30 min and 180 CPU-minutes, so it would take about 110 min on two cores. The planted faults now run in the comparator's own configuration and take under a minute.
+The whole `.ci/run` took 36 min on eight cores and 215 CPU-minutes (user and system time), and a second clean-clone run of commit 4a7ab77, which changed only documents, took 31 min and 192 CPU-minutes on the same machine under a lighter load. The aims are 30 min and 180 CPU-minutes, and two cores would need about 100 to 110 min. The planted faults now run in the comparator's own configuration and take under a minute.
 
 ## Use
 
