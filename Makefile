@@ -56,6 +56,11 @@ test: build unit
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
+# Run each block's shortest bench once at the corner crossings, two at a time, outside CI
+.PHONY: crossings
+crossings: build
+	tclsh crossings/run.tcl crossings/punch_sar_crossings.toml 2
+
 # Plot the comparator delay from a sign-off run's cmp_sweep folders
 SWEEP_RUNS ?= build/signoff/punch_sar/spec/cmp_sweep
 delay-png:

@@ -8,15 +8,15 @@ Comparator offset and decision time of one mismatch sample
 
 * Operating point
 * The input common mode is 0.25 V + cm_pos * (VDD - 0.5 V). Both DAC copies of each side sample it
-* in the logic's sampling state (high copies 1110 0000, low copies 1001 1111) and then take the
-* first trial code, 1000 0000, which shifts the high copies down by 3 VREF/8 and the low copies
-* down by VREF/8.
+* in the logic's sampling state (high copies 1110 0000, low copies 1101 1111) and then take the
+* first trial code, 1000 0000, which shifts every copy down by 3 VREF/8.
 .param cm_pos=0.5 sweep=0
 .param vcm={0.25+cm_pos*(vdd-0.5)}
 
 * Search and sweep
-* Nine halvings of +-250 mV place the offset within 1 mV.
-.param range=250m halvings=9 overdrive=4m span=20m spacing=2m
+* Ten halvings of +-500 mV place the offset within 1 mV. At +-250 mV one sample's offset lay
+* beyond the search (slow corner, cm_pos 0).
+.param range=500m halvings=10 overdrive=4m span=20m spacing=2m
 
 * Timing of one sample and decision
 * A decision still open after 1 us has already missed its 300 ns row, so the window ends there.
@@ -34,10 +34,12 @@ Comparator offset and decision time of one mismatch sample
 * Run control
 * Each evaluation is sampled at the configuration's tolerance and decided at a tight one, from 10 ns
 * before CLKC rises until VALID rises. The held inputs move by microvolts with the tolerance, while
-* the trip point moves by millivolts. A run stops 10 ns after VALID rises, or once CLKC falls on an
-* open decision. Options given while a run is paused take effect on resume only in a run started
-* by run, so every run uses the .tran line below.
-.param follow=10n ahead=10n
+* the trip point moves by millivolts. A run stops 50 ns after VALID rises, or once CLKC falls on an
+* open decision. The latch can set Q after VALID rises (11 ns later in one sample at the slow
+* corner, cm_pos 0.5), and a Q read 10 ns after VALID turned that sample's search the wrong way.
+* Options given while a run is paused take effect on resume only in a run started by run, so every
+* run uses the .tran line below.
+.param follow=50n ahead=10n
 .csparam follow={follow} ahead={ahead} tighten={clock_at-ahead} late={clock_at+window-1n}
 .tran 1n {(sweep_points+1)*cycle} 0 500n
 
@@ -134,8 +136,8 @@ xsample_ln inn top_ln sample vdd 0 sar_sample w=1.5
 * DAC copies
 xdac_hp top_hp falling_hp vref vref rising_hp rising_hp rising_hp rising_hp rising_hp rising_hp sar_cdac
 xdac_hn top_hn vref falling_hn falling_hn 0 0 0 0 0 0 sar_cdac
-xdac_lp top_lp falling_lp rising_lp rising_lp vref vref vref vref vref vref sar_cdac
-xdac_ln top_ln vref 0 0 falling_ln falling_ln falling_ln falling_ln falling_ln falling_ln sar_cdac
+xdac_lp top_lp falling_lp vref rising_lp vref vref vref vref vref vref sar_cdac
+xdac_ln top_ln vref falling_ln 0 falling_ln falling_ln falling_ln falling_ln falling_ln falling_ln sar_cdac
 
 * Comparator, fast mode
 * Q drives one flip-flop D input and its wire, about 4 fF estimated. VALID has a probe.

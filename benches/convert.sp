@@ -31,11 +31,12 @@ vinn_src vinn_src 0 pwl(0 {idle_level} 2.2u {idle_level} 2.205u {vcm - vid0 / 2}
 + 17.2u {vcm - vid2 / 2} 17.205u {vcm - vid3 / 2} 27.2u {vcm - vid3 / 2} 27.205u {vcm - vid4 / 2}
 + 41.5u {vcm - vid4 / 2} 41.505u {vcm - vid5 / 2} 65.7u {vcm - vid5 / 2} 65.705u {vcm - vid6 / 2})
 
-* Clock switches between 2 MHz and 500 kHz while both are low
-vfast fast_clock 0 pulse(0 {vdd} 0.125u 5n 5n 245n 500n)
-vslow slow_clock 0 pulse(0 {vdd} 1u 5n 5n 995n 2u)
-vselect clock_select 0 pwl(0 0 20.4u 0 20.401u 1 38.4u 1 38.401u 0)
-bclk clk_src 0 v = v(clock_select) > 0.5 ? v(slow_clock) : v(fast_clock)
+* Clock at 2 MHz, at 500 kHz from 21 us and at 2 MHz again from 38.625 us, changing rate while
+* it is low. Each stretch is its own source with a pulse count, because a running source sets
+* breakpoints at its edges even while it does not drive the clock.
+vclock_early clock_early 0 pulse(0 {vdd} 0.125u 5n 5n 245n 500n 41)
+vclock_middle clock_middle clock_early pulse(0 {vdd} 21u 5n 5n 995n 2u 9)
+vclock_late clk_src clock_middle pulse(0 {vdd} 38.625u 5n 5n 245n 500n)
 
 * Controls, with MODE following the clock
 vrst rst_src 0 pwl(0 0 1.375u 0 1.38u {vdd})
@@ -43,7 +44,8 @@ ven en_src 0 pwl(0 0 1.875u 0 1.88u {vdd})
 vmode mode_src 0 pwl(0 0 20.4u 0 20.405u {vdd} 38.4u {vdd} 38.405u 0)
 
 * The clock and logic edges are breakpoints, so a long step limit only coarsens the quiet stretches.
-.tran 1n 71.2u 0 100n
+* Stop 25 ns after the last hand-off, while DVALID is still high.
+.tran 1n 70.66u 0 100n
 .save v(vdda) v(xadc.sample) v(xadc.clkc) v(xadc.valid) v(dvalid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vinp_src) v(vinn_src) v(vref_src)
 .save v(xadc.xcore.top_hp) v(xadc.xcore.xsample_hp.g) v(xadc.xcore.xsample_hp.ct) v(xadc.xcore.xsample_hp.cb) v(xadc.xcore.xsample_hp.k) v(xadc.xcore.xsample_hp.x) v(xadc.xcore.xsample_hp.n1) v(xadc.xcore.xsample_hp.sb)
 .save v(xadc.xcore.top_lp) v(xadc.xcore.xsample_lp.g) v(xadc.xcore.xsample_lp.ct) v(xadc.xcore.xsample_lp.cb) v(xadc.xcore.xsample_lp.k) v(xadc.xcore.xsample_lp.x) v(xadc.xcore.xsample_lp.n1) v(xadc.xcore.xsample_lp.sb)

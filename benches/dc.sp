@@ -17,15 +17,19 @@ punch-sar dc bench: one conversion of a DC input after reset and enable
 * Input and controls
 vinp_src vinp_src 0 {vcm + vid / 2}
 vinn_src vinn_src 0 {vcm - vid / 2}
-vclk clk_src 0 pulse(0 {vdd} {period / 4} 5n 5n {period / 2 - 5n} {period})
-vrst rst_src 0 pwl(0 0 {0.75 * period} 0 {0.75 * period + 5n} {vdd})
-ven en_src 0 pwl(0 0 {1.75 * period} 0 {1.75 * period + 5n} {vdd})
 vmode mode_src 0 {low_power * vdd}
 
+* Release reset before the first clock edge, which starts the frame at the third edge. A longer
+* lead-in only costs time, because the operating point already holds the bootstrap capacitors
+* charged and the top plates where a longer reset leaves them.
+vclk clk_src 0 pulse(0 {vdd} 50n 5n 5n {period / 2 - 5n} {period})
+vrst rst_src 0 pwl(0 0 20n 0 25n {vdd})
+ven en_src 0 pwl(0 0 {period / 2} 0 {period / 2 + 5n} {vdd})
+
 * The clock and logic edges are breakpoints, so a long step limit only coarsens the quiet stretches.
-.tran 1n {13.5 * period} 0 100n
+.tran 1n {50n + 12.25 * period} 0 100n
 .save v(vdda) v(xadc.sample) v(xadc.clkc) v(xadc.valid) v(dvalid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vinp_src) v(vinn_src) v(vref_src)
-.csparam half={vdd / 2} follow=20n finish={13.5 * period}
+.csparam half={vdd / 2} follow=20n finish={50n + 12.25 * period}
 
 .control
 option klu

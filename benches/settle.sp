@@ -41,13 +41,13 @@ rheld_high vdd held_high 200
 rclkc 0 clkc 200
 rfast vdd fast 200
 
-* Analog core, from the sampling state (high copies 1110 0000, low copies 1001 1111) to code 0
+* Analog core, from the sampling state (high copies 1110 0000, low copies 1101 1111) to code 0
 * and back, which moves every select whose state differs
 xcore inp inn vref sample clkc fast
 + held_high held_high held_high rising rising rising rising rising
 + falling falling falling held_low held_low held_low held_low held_low
-+ held_high rising rising held_high held_high held_high held_high held_high
-+ falling held_low held_low falling falling falling falling falling
++ held_high held_high rising held_high held_high held_high held_high held_high
++ falling falling held_low falling falling falling falling falling
 + rising falling q valid vdd 0 sar_core
 cq q 0 5f
 

@@ -303,6 +303,29 @@ twice {
     hwire metal1 [py xlow_n1 A] [px xlow_n1 A] [px xlow_n4 A]
 }
 
+# Route one stage in its channel: the clock to both strengths, and each strength's report to the
+# gate that collects it and its cross-coupling input. The x1 report joins its track as the caller's
+# script says, because the NOR3 x1 output leaves its cell by a jog.
+proc route_stage {clock4 clock1 clockpin cell4 cell1 gate report4 cross4 report1 cross1 join1} {
+    global track axis jog
+    hwire metal1 $track($clock4) [px $cell4 $clockpin] $axis
+    drop $track($clock4) $cell4 $clockpin
+    hwire metal1 $track($clock1) [px $cell1 $clockpin] $axis
+    drop $track($clock1) $cell1 $clockpin
+
+    hwire metal1 $track($report4) [px $gate A] [expr {$axis - $jog}]
+    drop $track($report4) $gate A
+    drop $track($report4) $cell4 Y
+    hwire metal1 $track($cross4) [px $cell4 B] [expr {$axis - $jog}]
+    drop $track($cross4) $cell4 B
+
+    hwire metal1 $track($report1) [px $gate B] [expr {$axis - $jog}]
+    drop $track($report1) $gate B
+    uplevel 1 $join1
+    hwire metal1 $track($cross1) [px $cell1 B] [expr {$axis - $jog}]
+    drop $track($cross1) $cell1 B
+}
+
 # Route the NOR3 stage in the lower channel, left half and its mirror
 # The x1 output leaves its cell beside its own inputs, because its input C lies above it.
 twice {
@@ -312,44 +335,16 @@ twice {
     via1 $xjog [py xlow_n1 Y]
     vwire metal2 $xjog [py xlow_n1 Y] $track(LOW_N1)
 
-    hwire metal1 $track(EVAL4_N) [px xlow_n4 C] $axis
-    drop $track(EVAL4_N) xlow_n4 C
-    hwire metal1 $track(EVAL1_N) [px xlow_n1 C] $axis
-    drop $track(EVAL1_N) xlow_n1 C
-
-    hwire metal1 $track(LOW_N4) [px xlow_set_n A] [expr {$axis - $jog}]
-    drop $track(LOW_N4) xlow_set_n A
-    drop $track(LOW_N4) xlow_n4 Y
-    hwire metal1 $track(LOW_P4) [px xlow_n4 B] [expr {$axis - $jog}]
-    drop $track(LOW_P4) xlow_n4 B
-
-    hwire metal1 $track(LOW_N1) [px xlow_set_n B] [expr {$axis - $jog}]
-    drop $track(LOW_N1) xlow_set_n B
-    via1 $xjog $track(LOW_N1) 0.26
-    hwire metal1 $track(LOW_P1) [px xlow_n1 B] [expr {$axis - $jog}]
-    drop $track(LOW_P1) xlow_n1 B
+    route_stage EVAL4_N EVAL1_N C xlow_n4 xlow_n1 xlow_set_n LOW_N4 LOW_P4 LOW_N1 LOW_P1 \
+        {via1 $xjog $track(LOW_N1) 0.26}
 }
 crossover $track(LOW_N4) $track(LOW_P4) -5.0 0.565
 crossover $track(LOW_N1) $track(LOW_P1) -5.0 0.9
 
 # Route the NAND3 stage in the upper channel, left half and its mirror
 twice {
-    hwire metal1 $track(EVAL4) [px xhigh_p4 A] $axis
-    drop $track(EVAL4) xhigh_p4 A
-    hwire metal1 $track(EVAL1) [px xhigh_p1 A] $axis
-    drop $track(EVAL1) xhigh_p1 A
-
-    hwire metal1 $track(HIGH_P4) [px xset A] [expr {$axis - $jog}]
-    drop $track(HIGH_P4) xset A
-    drop $track(HIGH_P4) xhigh_p4 Y
-    hwire metal1 $track(HIGH_N4) [px xhigh_p4 B] [expr {$axis - $jog}]
-    drop $track(HIGH_N4) xhigh_p4 B
-
-    hwire metal1 $track(HIGH_P1) [px xset B] [expr {$axis - $jog}]
-    drop $track(HIGH_P1) xset B
-    drop $track(HIGH_P1) xhigh_p1 Y
-    hwire metal1 $track(HIGH_N1) [px xhigh_p1 B] [expr {$axis - $jog}]
-    drop $track(HIGH_N1) xhigh_p1 B
+    route_stage EVAL4 EVAL1 A xhigh_p4 xhigh_p1 xset HIGH_P4 HIGH_N4 HIGH_P1 HIGH_N1 \
+        {drop $track(HIGH_P1) xhigh_p1 Y}
 }
 crossover $track(HIGH_P4) $track(HIGH_N4) -5.0 0.56
 crossover $track(HIGH_P1) $track(HIGH_N1) -5.0 0.87

@@ -25,10 +25,11 @@ module sar_logic (
     localparam logic [5:0] LAST_LOW_POWER = 6'd49;
 
     // Sampling state of the DAC copies. From it the first trial moves the high
-    // copies down by 3 VREF/8 and the low copies down by VREF/8, which keeps the
-    // NAND3 inputs out of the range above about 0.6 V where they lose gain.
+    // copies and the low copies down by 3 VREF/8, which keeps the NAND3 inputs
+    // out of the range above about 0.6 V where they lose gain and gives the
+    // NOR3 stage gate drive up to where the NAND3 stage takes over.
     localparam logic [7:0] HIGH_SAMPLE = 8'he0;
-    localparam logic [7:0] LOW_SAMPLE = 8'h9f;
+    localparam logic [7:0] LOW_SAMPLE = 8'hdf;
 
     logic       reset_meta, reset_n;
     logic       mode_meta, mode_sync;

@@ -23,6 +23,9 @@ namespace eval comparator {
     # The inputs are read this long before CLKC rises and Q this long before it falls
     variable guard 1e-9
 
+    # Q read within this share of VDD from mid-supply is still moving, and no decision can be read
+    variable q_moving 0.25
+
     # A run may end while CLKC is high, but only this long or more after VALID rose, so that Q
     # has followed. Q is then read at the last point.
     variable follow 5e-9
@@ -93,6 +96,7 @@ proc comparator::windows {table} {
     variable nodes
     variable guard
     variable follow
+    variable q_moving
     set times [waveform::column $table time]
     foreach {name node} $nodes {
         set trace($name) [waveform::column $table $node]
@@ -101,6 +105,8 @@ proc comparator::windows {table} {
     set rises [waveform::crossings $times $trace(clkc) $level rise]
     set falls [waveform::crossings $times $trace(clkc) $level fall]
     set valid_rises [waveform::crossings $times $trace(valid) $level rise]
+    set q_edges [lsort -real [concat [waveform::crossings $times $trace(q) $level rise] \
+        [waveform::crossings $times $trace(q) $level fall]]]
 
     set result {}
     foreach clock $rises {
@@ -121,17 +127,40 @@ proc comparator::windows {table} {
             set late $end
         }
 
+        # The latch can set Q some nanoseconds after VALID rises, so Q's last edge in the window
+        # counts as the decision when it comes later
+        set q_read [waveform::value_at $times $trace(q) $late]
+        if {abs($q_read - $level) < $q_moving * 2 * $level} {
+            error [format "Q is still moving at %.4g s, at %.3f V, where the evaluation from %.4g s is read" \
+                $late $q_read $clock]
+        }
+        set settled ""
+        foreach edge $q_edges {
+            if {$edge > $clock && $edge <= $late} {
+                set settled $edge
+            }
+        }
+
         set held [expr {$clock - $guard}]
         set high [expr {[waveform::value_at $times $trace(top_hp) $held] - [waveform::value_at $times $trace(top_hn) $held]}]
         set low [expr {[waveform::value_at $times $trace(top_lp) $held] - [waveform::value_at $times $trace(top_ln) $held]}]
         set applied [expr {[waveform::value_at $times $trace(source_p) $held] - [waveform::value_at $times $trace(source_n) $held]}]
         lappend result [dict create clock $clock end $end \
             valid [waveform::first_between $valid_rises $clock $late] \
-            q [waveform::value_at $times $trace(q) $late] level $level \
+            q $q_read settled $settled level $level \
             fast [expr {[waveform::value_at $times $trace(fast) $clock] > $level}] \
             high $high low $low applied $applied]
     }
     return $result
+}
+
+# Decision time in ns from CLKC's rise: VALID's rise, or Q's last edge in the window if that is later
+proc comparator::took {decision} {
+    set at [dict get $decision valid]
+    if {[dict exists $decision settled] && [dict get $decision settled] ne ""} {
+        set at [expr {max($at, [dict get $decision settled])}]
+    }
+    return [expr {($at - [dict get $decision clock]) * 1e9}]
 }
 
 # Attach to each step the evaluation that it names
@@ -207,7 +236,7 @@ proc comparator::judge {decision} {
         if {$above != ($sign > 0)} {
             return [dict create why "$planned mV left Q [expr {$above ? "high" : "low"}]"]
         }
-        return [dict create ns [expr {($valid - $clock) * 1e9}]]
+        return [dict create ns [comparator::took $decision]]
     }
 }
 
@@ -334,7 +363,7 @@ proc comparator::decide {timings offset} {
                 lappend reasons "offset ${side}4 mV left Q [expr {$above ? "high" : "low"}]"
                 continue
             }
-            set took [expr {($valid - $clock) * 1e9}]
+            set took [comparator::took $timing]
             puts [format "offset %s4 mV: %.3f ns" $side $took]
             lappend delays $took
         }

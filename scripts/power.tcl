@@ -6,6 +6,7 @@ namespace eval power {
     # Fixture nodes and source currents, as the power bench writes them
     variable fixture_nodes {
         vdd v(vdda) idd i(vdda) vrefsrc v(vref_src) iref i(vref_src) dvalid v(dvalid) mode v(mode_src)
+        ibias bias_current iwells wells_current
     }
 }
 
@@ -28,6 +29,19 @@ proc power::average_uw {table from to} {
     foreach supply_v [waveform::column $table vdd] supply_i [waveform::column $table idd] \
             reference_v [waveform::column $table vrefsrc] reference_i [waveform::column $table iref] {
         lappend delivered [expr {-($supply_v * $supply_i + $reference_v * $reference_i)}]
+    }
+    return [expr {[waveform::average $times $delivered $from $to] * 1e6}]
+}
+
+# Average VDDA power in uW of the well bias and the wells' bipolars between two times
+proc power::bias_uw {table from to} {
+    set times [waveform::column $table time]
+
+    # The bench sums both currents as delivered by VDDA, so they are positive
+    set delivered {}
+    foreach supply_v [waveform::column $table vdd] bias_i [waveform::column $table ibias] \
+            wells_i [waveform::column $table iwells] {
+        lappend delivered [expr {$supply_v * ($bias_i + $wells_i)}]
     }
     return [expr {[waveform::average $times $delivered $from $to] * 1e6}]
 }
@@ -66,13 +80,31 @@ proc power::by_mode {table} {
         lp_uw [power::average_uw $table $low_from $low_to] lp_frames 1 lp_from $low_from lp_to $low_to]
 }
 
-# Print both figures
+# Well bias power over the same frames as each mode's figure, and its share of that figure
+proc power::bias_by_mode {table result} {
+    set shares [dict create]
+    foreach figure {fast lp} {
+        set bias [power::bias_uw $table [dict get $result ${figure}_from] [dict get $result ${figure}_to]]
+        set total [dict get $result ${figure}_uw]
+        if {$total <= 0} {
+            error [format "%s power is %.4g uW, so the well bias has no share of it" $figure $total]
+        }
+        dict set shares bias_${figure}_uw $bias
+        dict set shares bias_${figure}_share [expr {$bias / $total}]
+    }
+    return $shares
+}
+
+# Print both figures and the well bias's part of each
 proc power::report {table} {
     set result [power::by_mode $table]
+    set shares [power::bias_by_mode $table $result]
     foreach figure {fast lp} {
         puts [format "%s: %d frames from %.3f us to %.3f us" $figure [dict get $result ${figure}_frames] \
             [expr {[dict get $result ${figure}_from] * 1e6}] [expr {[dict get $result ${figure}_to] * 1e6}]]
         puts [format "%s_uw = %.4f" $figure [dict get $result ${figure}_uw]]
+        puts [format "bias_%s_uw = %.4f" $figure [dict get $shares bias_${figure}_uw]]
+        puts [format "bias_%s_share = %.4f" $figure [dict get $shares bias_${figure}_share]]
     }
 }
 

@@ -6,8 +6,9 @@ file delete -force $comparator_scratch
 file mkdir $comparator_scratch
 
 # Build a comparator run with one 400 ns cycle for each evaluation
-# An evaluation is {input held_high held_low delay_ns q_high fast}, with an empty delay where VALID stays low.
-# CLKC crosses VDD/2 at 50 ns and 350 ns into its cycle, and VALID at 50 ns plus the delay.
+# An evaluation is {input held_high held_low delay_ns q_high fast ?q_ns?}, with an empty delay where VALID
+# stays low. CLKC crosses VDD/2 at 50 ns and 350 ns into its cycle, and VALID at 50 ns plus the delay.
+# With q_ns, Q starts the cycle at the other level and crosses VDD/2 at 50 ns plus q_ns.
 proc comparator_run {evaluations {clock_falls 1}} {
     set supply 1.0
     set period 400e-9
@@ -23,7 +24,7 @@ proc comparator_run {evaluations {clock_falls 1}} {
         set time [expr {$index * 1e-9}]
         set which [expr {min($index / 400, $count - 1)}]
         set local [expr {$time - $which * $period}]
-        lassign [lindex $evaluations $which] input high low delay q_high fast
+        lassign [lindex $evaluations $which] input high low delay q_high fast q_ns
         set clock [expr {[comparator_ramp $local 50e-9] - ($clock_falls ? [comparator_ramp $local 350e-9] : 0)}]
         set valid 0.0
         if {$delay ne ""} {
@@ -34,7 +35,12 @@ proc comparator_run {evaluations {clock_falls 1}} {
         dict lappend table v(fast) [expr {$fast ? $supply : 0.0}]
         dict lappend table v(clkc) [expr {$clock * $supply}]
         dict lappend table v(valid) [expr {$valid * $supply}]
-        dict lappend table v(q) [expr {$q_high ? $supply : 0.0}]
+        set q [expr {$q_high ? 1.0 : 0.0}]
+        if {$q_ns ne ""} {
+            set moved [comparator_ramp $local [expr {50e-9 + $q_ns * 1e-9}]]
+            set q [expr {$q_high ? $moved : 1.0 - $moved}]
+        }
+        dict lappend table v(q) [expr {$q * $supply}]
         dict lappend table v(top_hp) [expr {$common + 0.25 + $high / 2}]
         dict lappend table v(top_hn) [expr {$common + 0.25 - $high / 2}]
         dict lappend table v(top_lp) [expr {$common - 0.25 + $low / 2}]
@@ -189,6 +195,21 @@ expect_error "a run cut before VALID fails" {
     comparator::windows [comparator_cut [comparator_run {{0.004 0.004 0.004 37.25 1 1}} 0] 80.5e-9]
 } "*never ends"
 expect_error "a run without VALID fails" {comparator::windows [dict remove $run v(valid)]} "*no column 'v(valid)'*"
+
+puts "== comparator Q after VALID"
+set late [comparator::windows [comparator_cut [comparator_run {{0.004 0.004 0.004 37.25 1 1 48.25}} 0] 150.5e-9]]
+expect "Q's edge after VALID found" [dict get [lindex $late 0] settled] 98.25e-9 1e-15
+expect "Q 11 ns after VALID times the decision" [dict get [comparator::judge [dict merge [lindex $late 0] \
+    {line 2 kind fast input_v 0.004}]] ns] 48.25 1e-9
+set late [comparator::windows [comparator_cut [comparator_run {{-0.004 -0.004 -0.004 37.25 0 1 48.25}} 0] 150.5e-9]]
+expect "a falling Q after VALID times the decision" [comparator::took [lindex $late 0]] 48.25 1e-9
+set early [comparator::windows [comparator_cut [comparator_run {{0.004 0.004 0.004 37.25 1 1 20}} 0] 150.5e-9]]
+expect "Q before VALID leaves VALID's time" [comparator::took [lindex $early 0]] 37.25 1e-9
+expect "a decision without a Q edge keeps VALID's time" \
+    [comparator::took [lindex [comparator::windows [comparator_run {{0.004 0.004 0.004 37.25 1 1}}]] 0]] 37.25 1e-9
+expect_error "Q still moving at the read point fails" {
+    comparator::windows [comparator_cut [comparator_run {{0.004 0.004 0.004 37.25 1 1 60}} 0] 110.5e-9]
+} "*Q is still moving*"
 
 puts "== comparator delay"
 set faster [comparator_decision fast 0.004 30 1]

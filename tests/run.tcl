@@ -249,9 +249,9 @@ expect "oxide, larger last" [conversion::oxide_max [dict create time {0 1} ox_a 
 expect_error "oxide without columns fails" {conversion::oxide_max [dict create time {0 1}]} "*no ox_ columns"
 
 # Build a power run with steady currents in each mode and known hand-offs
-proc power_run {fast_current low_current reference_current switch handoffs} {
+proc power_run {fast_current low_current reference_current switch handoffs {bias {0 0}} {wells 0} {supply 1.0}} {
     set table [dict create]
-    foreach name {time vdd idd vrefsrc iref dvalid mode} {
+    foreach name {time vdd idd vrefsrc iref dvalid mode ibias iwells} {
         dict set table $name {}
     }
     for {set index 0} {$index <= 1000} {incr index} {
@@ -259,17 +259,19 @@ proc power_run {fast_current low_current reference_current switch handoffs} {
         set high 0.0
         foreach handoff $handoffs {
             if {$time >= $handoff && $time < $handoff + 0.2e-6} {
-                set high 1.0
+                set high $supply
             }
         }
         set low_power [expr {$time >= $switch}]
         dict lappend table time $time
-        dict lappend table vdd 1.0
+        dict lappend table vdd $supply
         dict lappend table idd [expr {$low_power ? -$low_current : -$fast_current}]
         dict lappend table vrefsrc 0.5
         dict lappend table iref [expr {-$reference_current}]
         dict lappend table dvalid $high
-        dict lappend table mode [expr {$low_power ? 1.0 : 0.0}]
+        dict lappend table mode [expr {$low_power ? $supply : 0.0}]
+        dict lappend table ibias [lindex $bias $low_power]
+        dict lappend table iwells $wells
     }
     return $table
 }
@@ -298,10 +300,58 @@ set lines [printed {power::report [power_run 1e-6 0.1e-6 0 3e-6 $handoffs]}]
 expect "fast figure printed" [figure $lines fast_uw] 1.0 1e-3
 expect "low-power figure printed" [figure $lines lp_uw] 0.1 1e-3
 set power_table [dict create time {0 1} v(vdda) {1.1 1.1} i(vdda) {-1e-6 -2e-6} v(vref_src) {0.5 0.5} \
-    i(vref_src) {0 0} v(dvalid) {0 1} v(mode_src) {0 0}]
+    i(vref_src) {0 0} v(dvalid) {0 1} v(mode_src) {0 0} bias_current {3e-7 3e-7} wells_current {1e-8 2e-8}]
 expect "power fixture supply current" [dict get [power::from_fixture $power_table] idd] {-1e-6 -2e-6}
 expect_error "power fixture without DVALID fails" {power::from_fixture [dict remove $power_table v(dvalid)]} \
     "*no column 'v(dvalid)'*"
+expect "power fixture wells current" [dict get [power::from_fixture $power_table] iwells] {1e-8 2e-8}
+
+puts "== well bias power"
+set run [power_run 1e-6 0.1e-6 0 3e-6 $handoffs {0.25e-6 0.05e-6}]
+set shares [power::bias_by_mode $run [power::by_mode $run]]
+expect "fast bias power" [dict get $shares bias_fast_uw] 0.25 1e-6
+expect "low-power bias power" [dict get $shares bias_lp_uw] 0.05 1e-6
+expect "fast bias share" [dict get $shares bias_fast_share] 0.25 1e-6
+expect "low-power bias share" [dict get $shares bias_lp_share] 0.5 1e-6
+set run [power_run 1e-6 0.1e-6 0 3e-6 $handoffs {0.02e-6 0.08e-6}]
+set shares [power::bias_by_mode $run [power::by_mode $run]]
+expect "bias share, lower first" [dict get $shares bias_fast_share] 0.02 1e-6
+expect "bias share, higher last" [dict get $shares bias_lp_share] 0.8 1e-6
+set run [power_run 1e-6 0.1e-6 0 3e-6 $handoffs {0 0} 0.04e-6]
+set shares [power::bias_by_mode $run [power::by_mode $run]]
+expect "wells current counts in both modes" [dict get $shares bias_lp_uw] 0.04 1e-6
+set run [power_run 1e-6 0.1e-6 0 3e-6 $handoffs {0.03e-6 0.03e-6} 0.03e-6]
+set shares [power::bias_by_mode $run [power::by_mode $run]]
+expect "bias and wells currents add" [dict get $shares bias_lp_uw] 0.06 1e-6
+set run [power_run 1e-6 0.1e-6 0 3e-6 $handoffs {0.25e-6 0.05e-6} 0 2.0]
+set shares [power::bias_by_mode $run [power::by_mode $run]]
+expect "bias power doubles with the supply" [dict get $shares bias_fast_uw] 0.5 1e-6
+expect "bias share keeps with the supply" [dict get $shares bias_fast_share] 0.25 1e-6
+expect_error "bias power without the bias column fails" {
+    set run [dict remove [power_run 1e-6 0.1e-6 0 3e-6 $handoffs] ibias]
+    power::bias_by_mode $run [power::by_mode $run]
+} "*no column 'ibias'*"
+expect_error "a share of no power fails" {
+    set run [power_run 1e-6 0 0 3e-6 $handoffs]
+    power::bias_by_mode $run [power::by_mode $run]
+} "lp power is 0 uW*"
+set lines [printed {power::report [power_run 1e-6 0.1e-6 0 3e-6 $handoffs {0.25e-6 0.05e-6}]}]
+expect "fast bias figure printed" [figure $lines bias_fast_uw] 0.25 1e-3
+expect "low-power share printed" [figure $lines bias_lp_share] 0.5 1e-3
+
+puts "== power fixture cases"
+set lines [printed {power::report [power::from_fixture [waveform::read_table [file join $cases power_frames.txt]]]}]
+expect "case fast power" [figure $lines fast_uw] 2.4 1e-3
+expect "case low-power power" [figure $lines lp_uw] 0.6 1e-3
+expect "case fast bias power" [figure $lines bias_fast_uw] 0.48 1e-3
+expect "case fast bias share" [figure $lines bias_fast_share] 0.2 1e-3
+expect "case low-power bias power" [figure $lines bias_lp_uw] 0.3 1e-3
+expect "case low-power bias share" [figure $lines bias_lp_share] 0.5 1e-3
+expect_error "case without the bias current fails" {
+    power::from_fixture [waveform::read_table [file join $cases power_no_bias.txt]]
+} "*no column 'bias_current'*"
+expect_error "garbled power case fails" {waveform::read_table [file join $cases power_garbled.txt]} \
+    "*is not a number"
 
 # Build a settle run whose plates settle to known errors after the sampler opens
 proc settle_run {errors_mv} {

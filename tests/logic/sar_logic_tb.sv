@@ -142,7 +142,7 @@ module sar_logic_tb;
                   && ref_hpd && !ref_lnd,
                   $sformatf("cycle %0d trial %b, expected %b", position, ref_hn, trial));
         end else begin
-            check(ref_hp == 8'he0 && ref_hn == 8'he0 && ref_lp == 8'h9f && ref_ln == 8'h9f
+            check(ref_hp == 8'he0 && ref_hn == 8'he0 && ref_lp == 8'hdf && ref_ln == 8'hdf
                   && !ref_hpd && ref_lnd,
                   $sformatf("DAC not in its sampling state in cycle %0d", position));
         end

@@ -2,7 +2,7 @@
 
 punch-sar is an 8-bit differential successive-approximation ADC for harvester-powered sensor chips on SKY130. It converts at 200 kS/s from a 2 MHz clock in fast mode and at 10 kS/s from a 500 kHz clock in low-power mode, from one 1.0 to 1.2 V supply over 0 to 70 C, with the input common mode anywhere from 0.25 V to VDD - 0.25 V. Full scale is +-VREF differential with VREF = 0.5 V, so one LSB is 3.906 mV.
 
-The comparator is a dynamic rail-to-rail design built from sky130_fd_sc_hd gates, after the NAND3 and NOR3 stages and dual-input SR latch of *Temperature Characterization of a Fully-synthesizable Rail-to-Rail Dynamic Voltage Comparator operating down to 0.15-V* (Aiello and Toledo, NEWCAS 2021, section II). Each input side has two copies of the binary-weighted capacitor DAC. The high copy feeds the NAND3 stages and the low copy the NOR3 stages, and the sampling state of each copy sets where its stage works during conversion: the first trial moves the high copies down by 3 VREF/8 and the low copies down by VREF/8, which keeps the NAND3 inputs below the range above about 0.6 V where that stage loses its gain. The comparator evaluates in the low half of each clock cycle, stops itself once its latch is set, and the logic takes its decision at the next rising edge.
+The comparator is a dynamic rail-to-rail design built from sky130_fd_sc_hd gates, after the NAND3 and NOR3 stages and dual-input SR latch of *Temperature Characterization of a Fully-synthesizable Rail-to-Rail Dynamic Voltage Comparator operating down to 0.15-V* (Aiello and Toledo, NEWCAS 2021, section II). Each input side has two copies of the binary-weighted capacitor DAC. The high copy feeds the NAND3 stages and the low copy the NOR3 stages, and the sampling state of each copy sets where its stage works during conversion: the first trial moves every copy down by 3 VREF/8, which keeps the NAND3 inputs below the range above about 0.6 V where that stage loses its gain and gives the NOR3 stage gate drive up to the point where the NAND3 stage takes over. The comparator evaluates in the low half of each clock cycle, stops itself once its latch is set, and the logic takes its decision at the next rising edge.
 
 At 1.0 V and 0 C the stages' thresholds leave almost no gate drive, so sar_well_bias forward-biases the NAND3 stages' p-well and the NOR3 stages' n-well. Each well has its own servo, which holds a replica of the stage's input device, at 0.4 VDD and in the biased well, at a current set by a poly resistor. The bias therefore rises where the devices are slow and falls to nothing where they are fast: 0.68 V on the p-well and 0.66 V on the n-well at the slow corner and 0.36 and 0.14 V at the fast corner (powerup bench), and about 0.47 and 0.26 V at typical (idle runs recorded in doc/design_notes.md). The latch, the self-stop and the clock cells keep their wells tapped to VDDA and VSS, because biasing both wells of one cell group builds a thyristor. Each biased well is also the base of a parasitic bipolar (npn_05v5 for the p-well in its deep n-well, pnp_05v5 for the n-well over the substrate), which sar_core instantiates beside the comparator so that every bench carries its collector current.
 
@@ -120,3 +120,9 @@ make test
 ```
 
 CI runs `.ci/run`, which installs the Debian packages it needs and calls `make test`.
+
+Run each block's shortest bench once at the crossings of process, supply, temperature and passives (ss and ff at 1.0 V, sf and fs at 1.0 V, 0 C and 1.2 V, 70 C, and the passives against the transistors), outside CI; the table lands in build/crossings/table.md and doc/design_notes.md records the last run:
+
+```
+make crossings
+```

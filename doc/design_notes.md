@@ -20,6 +20,8 @@ Each entry is a failure met while building punch-sar, with its cause and the fix
 
 **The NAND3 stage loses its gain above about 0.6 V at 1.0 V.** cmp_mismatch with all four inputs at one common mode (no shift, 6 samples, slow corner, drawn comparator with the well bias) gave an offset sigma of 57 mV at 0.10 V, 18 mV at 0.20 V, 6 mV at 0.35 V, 21 mV at 0.50 V and 66 mV at 0.65 V, and at 0.80 and 0.90 V every sample's offset lay beyond the 250 mV search. With its inputs near VDD the NAND3 stage is a clocked latch whose input devices are closed switches, and it still reports first. The first cut's sampling state, which shifts the high copies up by VREF/2, put the NAND3 inputs at VDD at cm_pos 1, where all six samples had offsets beyond 250 mV at the slow corner and at the fast corner.
 
+**The mismatch search read Q before the latch had set it.** cmp_mismatch stopped each run 10 ns after VALID rose and read Q at the last point. In one sample at the slow corner, cm_pos 0.5, the latch set Q 11 ns after VALID, so a Q at 0.39 V counted as low, the search turned the wrong way and reported an offset of 467 mV with 20 ns decisions (study run, 8 samples). The 232 mV sample at cm_pos 0.5 in a 40-sample study run came from the same misreading. The sample beyond 250 mV at cm_pos 0 in the clean-clone run of 7e77f07 was not run again. The bench now stops 50 ns after VALID, comparator.tcl times a decision at the later of VALID's rise and Q's last edge in the window, and an evaluation whose Q lies within a quarter of VDD of mid-supply where it is read fails. The 467 mV sample then gave -11 mV and 88 ns. The offset search now spans +-500 mV in ten halvings.
+
 ## Well bias
 
 **Forward-biased junctions without areas drew microamperes.** The kit's cell netlists and their C-extracted views give no ad, as, pd or ps, and BSIM4 then gives each junction a 1e-14 A saturation current. One 0.65 um nfet with its body at 0.6 V drew 3.6 uA this way (ss, 0 C) where its drawn junction areas give 8 nA. With ideal well sources on those views, more bias made the comparator slower (x4 at 0.40 VDD: 325 ns at 0.6 V, 463 ns at 0.7 V), because each forward-biased drain fed its output node. The drawn comparator's extraction carries the areas, so every forward-bias figure is judged on it. The bias was sized in runs of the C-extracted cells with as = ad = 0.29 w and ps = pd = 2(w + 0.29) added, a scratch model of the drawn cells and not a signoff run: with ideal sources of 0.6 V and 0.65 V on both wells the slowest x4 decision was 204 ns and 172 ns (both at 0.40 VDD, slow corner), and 274 ns and 221 ns for x1.
@@ -30,11 +32,13 @@ Each entry is a failure met while building punch-sar, with its cause and the fix
 
 **Raising the target raised the typical power.** Doubling the target current lifted the slow-corner bias from 0.60 and 0.58 V to 0.65 and 0.69 V, but the bias then drew 438 nA at the typical corner, 0.48 uW against its 0.4 uW budget. The reference current was halved (1960 um of xhigh_po, about 50 nA) and each loop's mirror divides the replica current by two, which gives 0.68 V (p-well) and 0.65 V (n-well) at the slow corner and 354 nA at the typical corner, where the wells sit at 0.47 and 0.26 V (idle runs of the comparator with the bias, C-extracted cells with areas added).
 
+**More bias at mid-range cost typical power.** Two more bias changes were tried for the gap at cm_pos 0.5 before the sampling state moved (idle runs of the bias with the extracted comparator, and dc at the slow corner, cm_pos 0.5, +-VREF/2, fast mode). Replicas at a third of VDD (p-well) and at half VDD (n-well), from a divider of six diodes, raised the slow-corner wells to 0.74 and 0.72 V but drew 1.44 uA at the typical corner and 9.4 uA of collector current at the slow corner. Mirrors of 4 to 1 with the n-well replica at twice its current resolved every decision but the one on a transition (slowest 238 ns) and drew 415 nA at typical, 0.46 uW against the 0.4 uW budget. Neither was kept; the bias is unchanged. The same idle runs show where the fast corner's bias current goes: each replica branch draws what its replica passes (586 nA for the p-well replica) and the divider 106 nA, 2.3 uA in all.
+
 **ngspice drops the xhigh_po temperature coefficient.** The reference resistor is simulated at its 25 C value at every corner, while the kit gives about -2.5e-3 per kelvin, so at 0 C the real reference current is about 6% lower than simulated and the slow-corner bias a few millivolts lower.
 
 ## Operating points
 
-**The sampling state was chosen by offset first.** Each state was run at the slow corner with the drawn comparator and the well bias: cmp_mismatch with 6 samples and the dc bench in fast mode (study runs outside the sign-off configuration). Shifts are given for the high and the low copies, and the offset sigma and the slowest decision at offset +-4 mV for cm_pos 0, 0.5 and 1.
+**The second sampling state was chosen by offset first.** Each state was run at the slow corner with the drawn comparator and the well bias: cmp_mismatch with 6 samples and the dc bench in fast mode (study runs outside the sign-off configuration). Shifts are given for the high and the low copies, and the offset sigma and the slowest decision at offset +-4 mV for cm_pos 0, 0.5 and 1.
 
 | Shift (high, low) | cm_pos 0 | cm_pos 0.5 | cm_pos 1 | dc, slowest decision |
 |---|---|---|---|---|
@@ -43,9 +47,69 @@ Each entry is a failure met while building punch-sar, with its cause and the fix
 | +VREF/4, -VREF/4 | 38 mV, 143 ns | 43 mV, 82 ns | beyond 250 mV in 5 of 6 | 204 ns, all codes right |
 | -VREF/2, 0 | 9 mV, 131 ns | 5 mV, 1398 ns | 21 mV, 98 ns | 5 decisions unresolved at cm_pos 0.5 |
 | -VREF/4, -VREF/8 | 21 mV, 145 ns | 10 mV, 316 ns | 51 mV, 72 ns | |
-| -3VREF/8, -VREF/8 (chosen) | 21 mV, 146 ns | 6 mV, 318 ns | 27 mV, 67 ns | 244 ns, 2 decisions unresolved at cm_pos 0.5 for +-VREF/2 |
+| -3VREF/8, -VREF/8 (second choice) | 21 mV, 146 ns | 6 mV, 318 ns | 27 mV, 67 ns | 244 ns, 2 decisions unresolved at cm_pos 0.5 for +-VREF/2 |
 
-Every upward shift of the high copies leaves the ADC with offsets of hundreds of millivolts at the top of the input range, at the fast corner too, so the high copies now shift down and the low copies a little down. At the fast corner (1.2 V) the chosen state gave offset sigmas of 67, 6 and 25 mV and decisions within 10 ns. Its cost is the gap at cm_pos 0.5 of the slow corner, where the NAND3 inputs sit at 0.31 V and the NOR3 inputs at 0.44 V and neither stage is fast: the slowest decision at offset +-4 mV took 318 ns against 300 ns, and two decisions of a dc conversion stayed unresolved. Raising the NOR3 well's target current twofold resolved all but the transition decision there (234 ns), but it took the bias to 493 nA at the typical corner, so it was not kept.
+Every upward shift of the high copies leaves the ADC with offsets of hundreds of millivolts at the top of the input range, at the fast corner too, so the high copies were shifted down and the low copies a little down. At the fast corner (1.2 V) the chosen state gave offset sigmas of 67, 6 and 25 mV and decisions within 10 ns. Its cost is the gap at cm_pos 0.5 of the slow corner, where the NAND3 inputs sit at 0.31 V and the NOR3 inputs at 0.44 V and neither stage is fast: the slowest decision at offset +-4 mV took 318 ns against 300 ns, and two decisions of a dc conversion stayed unresolved. Raising the NOR3 well's target current twofold resolved all but the transition decision there (234 ns), but it took the bias to 493 nA at the typical corner, so it was not kept.
+
+These offsets came from the search that read Q 10 ns after VALID (see the entry on the mismatch search below), so an offset beyond 250 mV in this table may be a misreading. These states were not run again.
+
+**The gap at cm_pos 0.5 closed with a larger shift of the low copies.** The second state left the NOR3 inputs at 0.44 V at cm_pos 0.5 (slow corner), where the NOR3 stage alone took about 240 ns at 4 mV and the NAND3 stage at 0.31 V about 800 ns. cmp_delay with one stage's inputs held at a rail (study decks, slow corner, x4) gives each stage alone against its input common mode: the NAND3 stage takes 1142 ns at 0.30 V, 153 ns at 0.40 V and 54 ns at 0.55 V, and does not decide below 0.30 V; the NOR3 stage takes 131 ns at 0.05 V, 96 ns at 0.275 V, 169 ns at 0.40 V and 519 ns at 0.50 V, and does not decide above 0.525 V. Study runs at the slow corner, 8 samples, with the corrected search:
+
+| Shift (high, low) | cm_pos 0 | cm_pos 0.5 | cm_pos 1 | dc at cm_pos 0.5, +-VREF/2, fast mode |
+|---|---|---|---|---|
+| -3VREF/8, -VREF/4 | 38 mV, 175 ns | 6 mV, 206 ns | 26 mV, 72 ns | all decisions resolved, slowest 197 ns |
+| -3VREF/8, -3VREF/8 (chosen) | 68 mV, 194 ns | 6.5 mV, 149 ns | 26 mV, 72 ns | all decisions resolved, slowest 152 ns |
+
+Each cell gives the offset sigma and the slowest decision at offset +-4 mV. The two stages are equally fast where the faster one is slowest. With -VREF/4 on the low copies that point lies near cm_pos 0.61, where each stage alone takes about 225 ns, and 12 samples at cm_pos 0.65 gave a slowest decision of 368 ns. With -3VREF/8 on both it lies near cm_pos 0.66 at about 160 ns, and 12 samples at cm_pos 0.7 gave 237 ns. The chosen state costs offset at the bottom of the range, where the NOR3 inputs sit at 0.06 V and the stage has lost gain: 68 mV sigma at cm_pos 0 against 38 mV with -VREF/4. The stretch row of 10 mV is missed at the ends of the range in every state tried. At the fast corner the -VREF/4 state gave 92, 7 and 25 mV (6 samples); the chosen state was not run there outside CI. Both copies now take the same state, so they are electrically alike; they stay separate because each stage's kickback and input capacitance load only its own copy.
+
+**The sweep of cm_pos at the slow corner.** With the chosen state, cmp_mismatch with 12 samples at each point (sweep off) and one fast-mode dc conversion of +0.3 VREF at each point, slow corner, study runs of the product decks (the points from 0.6 to 0.9 come from runs of the same deck before it was committed):
+
+| cm_pos | input CM (V) | samples | offset sigma (mV) | slowest decision at +-4 mV (ns) | dc 0.3 VREF: code error (LSB), slowest decision (ns) |
+|---|---|---|---|---|---|
+| 0 | 0.250 | 12 | 68.8 | 194 | 0.0000, 165.83 |
+| 0.05 | 0.275 | 12 | 55.5 | 186 | 0.0000, 161.34 |
+| 0.1 | 0.300 | 12 | 43.6 | 180 | 0.0000, 155.64 |
+| 0.15 | 0.325 | 12 | 33.7 | 167 | 0.0000, 148.97 |
+| 0.2 | 0.350 | 12 | 25.4 | 162 | 0.0000, 142.47 |
+| 0.25 | 0.375 | 12 | 18.6 | 152 | 0.0000, 136.53 |
+| 0.3 | 0.400 | 12 | 13.3 | 140 | 0.0000, 132.36 |
+| 0.35 | 0.425 | 12 | 10.0 | 133 | 0.0000, 128.85 |
+| 0.4 | 0.450 | 12 | 8.3 | 132 | 0.0000, 126.82 |
+| 0.45 | 0.475 | 12 | 7.6 | 139 | 0.0000, 129.09 |
+| 0.5 | 0.500 | 12 | 7.4 | 153 | 0.0000, 135.14 |
+| 0.55 | 0.525 | 12 | 7.3 | 176 | 0.0000, 145.45 |
+| 0.6 | 0.550 | 12 | 7.8 | 173 | 0.0000, 164.93 |
+| 0.65 | 0.575 | 12 | 10.5 | 210 | 0.0000, 193.49 |
+| 0.7 | 0.600 | 12 | 15.0 | 237 | 0.0000, 165.12 |
+| 0.75 | 0.625 | 12 | 19.9 | 224 | 0.0000, 127.84 |
+| 0.8 | 0.650 | 12 | 22.3 | 150 | 0.0000, 104.13 |
+| 0.85 | 0.675 | 12 | 22.9 | 116 | 0.0000, 88.46 |
+| 0.9 | 0.700 | 12 | 23.5 | 97 | 0.0000, 79.49 |
+| 0.95 | 0.725 | 12 | 24.9 | 82 | 0.0000, 74.37 |
+| 1 | 0.750 | 12 | 28.3 | 73 | 0.0000, 75.23 |
+
+The slowest decisions lie at cm_pos 0.65 to 0.75, where the NAND3 stage takes over from the NOR3 stage, and every conversion was right. cm_pos 0.7 is kept as the row comparator_mismatch_worst_cm with 40 samples, and comparator_race_threshold moves there too, near cm_pos 0.66, where the stages alone are equally fast, and both rows read the same 40 runs.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once at eight crossings of process, supply, temperature and passives (crossings/punch_sar_crossings.toml, outside CI): cmp_delay at cm_frac 0.5 for the comparator and its bias, settle at cm_pos 1 for the samplers and DAC, one fast-mode dc conversion of +VREF/2 at cm_pos 0.5 for the whole ADC, and powerup for the bias's start-up. Its rows carry the limits of the sign-off rows of the same names.
+
+**The first run failed at sf, 1.2 V, 70 C and at the 1.0 V, 0 C crossings.** With the second sampling state (low copies down by VREF/8) the dc conversion left 6 of 8 decisions unresolved at sf, 1.2 V, 70 C, with VALID flat for the whole 250 ns half period, and the first conversion after power-up read 159 against 166 with 5 unresolved. cmp_delay passed there (7.2 and 11.7 ns), because its four inputs share one common mode. At ss and sf, 1.0 V, 0 C, and at ss with res and cap low, dc and power-up each left 2 decisions unresolved (slowest resolved 200 to 247 ns), the gap at cm_pos 0.5. Every other row passed. That run took 30.6 CPU-minutes.
+
+**With the chosen sampling state every crossing passes.** The second run (the state with both copies down by 3 VREF/8, 47 CPU-minutes at four runs at a time on a loaded machine):
+
+| Crossing | cmp_delay x4 / x1 (ns) | settle (mV) | dc code error (LSB) | power-up code error (LSB) | idle current (uA) | well shift (mV) |
+|---|---|---|---|---|---|---|
+| ss, 1.0 V, 0 C | 62.625 / 91.435 | 0.3988 | 0 | 0 | 4.1774 | 2.07 |
+| ff, 1.0 V, 70 C | 19.762 / 38.223 | 0.4643 | 0 | 0 | 0.85125 | 19.13 |
+| sf, 1.0 V, 0 C | 47.433 / 76.103 | 0.4623 | 0 | 0 | 7.0893 | 4.21 |
+| fs, 1.0 V, 0 C | 49.225 / 83.392 | 0.3734 | 0 | 0 | 2.7668 | 11.54 |
+| sf, 1.2 V, 70 C | 7.5985 / 12.103 | 0.7736 | 0 | 0 | 0.77973 | 12.96 |
+| fs, 1.2 V, 70 C | 14.141 / 27.925 | 0.5088 | 0 | 0 | 3.1819 | 18.08 |
+| ss, 1.0 V, 0 C, res and cap low | 61.896 / 89.347 | 0.4329 | 0 | 0 | 5.5914 | 2.19 |
+| ff, 1.2 V, 70 C, res and cap high | 5.9222 / 9.9015 | 0.6257 | 0 | 0 | 2.5444 | 18.02 |
+
+The dc conversions' slowest decisions were 137 ns (ss, 1.0 V, 0 C), 107 ns (sf, 1.0 V, 0 C), 127 ns (ss with res and cap low) and 11 ns (sf, 1.2 V, 70 C). cmp_delay times each decision from Q's last edge where it comes after VALID, which added 3.2 ns at ss, 1.0 V, 0 C against the first run.
 
 ## Sampler
 
@@ -73,7 +137,7 @@ Every upward shift of the high copies leaves the ADC with offsets of hundreds of
 
 **A 46-bit output vector lost its upper bits.** Icarus co-simulation passes at most 32 bits through one port, so the wrapper splits the outputs into a 14-bit control vector and a 32-bit reference vector.
 
-**A co-simulation path without the .vvp suffix failed silently.** vvp reported that it could not open the file, ngspice raised no error and every output stayed at 0. The model names the file exactly, and cosim_smoke catches a dead logic.
+**A co-simulation path without the .vvp suffix failed silently.** vvp reported that it could not open the file, ngspice raised no error and every output stayed at 0. The model names the file exactly. A dead logic now fails every whole-circuit bench, because DVALID never rises and conversion.tcl finds no conversion. The first cut's stand-alone co-simulation deck was removed: no configuration ran it, and it still expected the first cut's sampling state.
 
 **The adc_bridge's unknown band clocked the Verilog twice.** An input between in_low and in_high reads as unknown, and 0 to x to 1 is two edges. The bridges use one threshold at VDD/2.
 
