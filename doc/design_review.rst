@@ -96,11 +96,11 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - Near the common mode where the NAND3 and NOR3 stages are equally fast, opposite stage offsets let a slower, opposite report overwrite Q, and no other bench has mismatch there.
      - medium
      - cmp_mismatch also runs every sample at that common mode, steps the residue across both stage offsets and requires one clean threshold.
-     - cmp_mismatch (own row comparator_race_threshold)
+     - cmp_mismatch (own row comparator_race_threshold, at cm_pos 0.7 with the chosen sampling state)
    * - 18
      - At the slow corner the first cut's +-VREF/2 shift put the NOR3 inputs at ground at cm_pos 0 and the NAND3 inputs at VDD at cm_pos 1. An input device that is fully on in a three-device stack gives almost no gain, so decision times doubled as the residue halved and dc left four or five decisions unresolved.
      - high
-     - The stages' own-type wells are forward-biased, and the sampling state was re-chosen by offset and delay: the high copies now shift down by 3 VREF/8 and the low copies by VREF/8.
+     - The stages' own-type wells are forward-biased, and the sampling state was re-chosen by offset and delay: every copy now shifts down by 3 VREF/8, which leaves no input at a rail and puts the point where the stages are equally fast at cm_pos 0.66 of the slow corner, covered by a sweep of cm_pos.
      - dc and convert at the slow corner, cmp_mismatch, the sampling-state table in the design notes
    * - 19
      - The comparator alone at the slow corner took 1022 ns at cm_frac 0, 2.9 us at 0.5 and 785 ns at 1 (x4, 4 mV), so the delay rows failed everywhere but cm_frac 0.75.

@@ -57,51 +57,59 @@ A conversion takes ten clock cycles: sampling in cycle 0, decisions on bits 7 to
 
 ## Results
 
-All figures below come from one clean-clone `.ci/run` of commit 7e77f07 (`make test`, which runs `signoff run` on signoff/punch_sar.toml and signoff/sar_comparator.toml), whose tables land in build/signoff/NAME/spec/table.md. The view column says what was simulated: E is the drawn comparator's extraction (capacitance only), and S with E is the whole circuit from its schematics and SPICE netlists with that extraction in place of the comparator. No figure comes from the model yet. The corners are typical (tt, 1.1 V, 27 C), slow (ss, 1.0 V, 0 C) and fast (ff, 1.2 V, 70 C).
+All figures below come from one clean-clone `.ci/run` of commit a6147a5 (`make test`, which runs `signoff run` on signoff/punch_sar.toml and signoff/sar_comparator.toml), whose tables land in build/signoff/NAME/spec/table.md. The view column says what was simulated: E is the drawn comparator's extraction (capacitance only), and S with E is the whole circuit from its schematics and SPICE netlists with that extraction in place of the comparator. No figure comes from the model yet. The corners are typical (tt, 1.1 V, 27 C), slow (ss, 1.0 V, 0 C) and fast (ff, 1.2 V, 70 C).
 
 | Row | Limit | Typical | Slow | Fast | View | Bench |
 |---|---|---|---|---|---|---|
-| convert_typical, convert_corners | at most 2 LSB | 0.6 LSB | 0.4 LSB | 0.6 LSB | S with E | convert |
-| dc_codes | at most 2 LSB | 0 LSB | 0 LSB in 16 of 18 runs; at cm_pos 0.5 in fast mode +-VREF/2 left 2 decisions unresolved | 0 LSB | S with E | dc |
-| oxide_stress | at most 1.8 V | 1.30 V | 1.23 V | 1.38 V | S with E | convert |
-| sampling_settling | at most 2 mV | 0.55 mV | 0.41 mV | 1.01 mV | S with E | settle |
-| comparator_delay_fast | at most 200 ns | 35 ns | 149 ns | 5.5 ns | E | cmp_delay (both configurations) |
-| comparator_delay_lp | at most 1000 ns | 64 ns | 238 ns | 9.5 ns | E | cmp_delay |
-| comparator_delay_sweep_fast | at most 200 ns | 51 ns | 153 ns | 9.6 ns | E | cmp_sweep |
-| comparator_delay_sweep_lp | at most 1000 ns | 125 ns | 260 ns | 22 ns | E | cmp_sweep |
-| comparator_mismatch | at most 300 ns | | 153, 364 and 74 ns at cm_pos 0, 0.5 and 1; one sample at cm_pos 0 has its offset beyond the 250 mV search | | E | cmp_mismatch |
-| comparator_offset_sigma (stretch) | at most 10 mV | | 18.7, 37.4 and 44.5 mV at cm_pos 0, 0.5 and 1 (39, 40 and 40 samples) | | E | cmp_mismatch |
-| comparator_race_threshold | exactly 1 | | 1 in all 40 samples | | E | cmp_mismatch |
-| power_fast | at most 2 uW | 1.71 uW | | | S with E | power |
-| power_fast_corners (stretch) | at most 2 uW | 1.71 uW | 4.19 uW | 4.25 uW | S with E | power |
-| power_lp (stretch) | at most 0.1 uW | 0.42 uW | | | S with E | power |
-| powerup_code_error | at most 2 LSB | | 2 decisions unresolved at VDD/2 | 0 LSB | S with E | powerup |
-| powerup_idle_settled | 0.5 to 2 | | 1.00 | 1.03 | S with E | powerup |
-| powerup_idle_current | at most 10 uA | | 3.6 uA | 2.6 uA | S with E | powerup |
-| powerup_well_settled | at most 50 mV | | 8.4 mV | 17.2 mV | S with E | powerup |
+| convert_typical, convert_corners | at most 2 LSB | 0.6 LSB | 0.6 LSB | 0.6 LSB | S with E | convert |
+| dc_codes | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | S with E | dc |
+| oxide_stress | at most 1.8 V | 1.30 V | 1.16 V | 1.38 V | S with E | convert |
+| sampling_settling | at most 2 mV | 0.54 mV | 0.40 mV | 1.01 mV | S with E | settle |
+| comparator_delay_fast | at most 200 ns | 35 ns | 152 ns | 5.9 ns | E | cmp_delay (both configurations) |
+| comparator_delay_lp | at most 1000 ns | 65 ns | 244 ns | 9.8 ns | E | cmp_delay |
+| comparator_delay_sweep_fast | at most 200 ns | 52 ns | 159 ns | 10 ns | E | cmp_sweep |
+| comparator_delay_sweep_lp | at most 1000 ns | 126 ns | 265 ns | 23 ns | E | cmp_sweep |
+| comparator_mismatch | at most 300 ns | | 194, 158 and 73 ns at cm_pos 0, 0.5 and 1 (40 samples each) | | E | cmp_mismatch |
+| comparator_mismatch_worst_cm | at most 300 ns | | 237 ns at cm_pos 0.7 | | E | cmp_mismatch |
+| comparator_offset_sigma (stretch) | at most 10 mV | | 55.2, 10.8 and 33.8 mV at cm_pos 0, 0.5 and 1 | | E | cmp_mismatch |
+| comparator_race_threshold | exactly 1 | | 1 in all 40 samples at cm_pos 0.7 | | E | cmp_mismatch |
+| power_fast | at most 2 uW | 1.65 uW | | | S with E | power |
+| power_fast_corners (stretch) | at most 2 uW | 1.65 uW | 4.40 uW | 4.22 uW | S with E | power |
+| power_lp (stretch) | at most 0.1 uW | 0.41 uW | | | S with E | power |
+| powerup_code_error | at most 2 LSB | | 0 LSB | 0 LSB | S with E | powerup |
+| powerup_idle_settled | 0.5 to 2 | | 0.90 | 1.03 | S with E | powerup |
+| powerup_idle_current | at most 10 uA | | 3.3 uA | 2.6 uA | S with E | powerup |
+| powerup_well_settled | at most 50 mV | | 2.0 mV | 18 mV | S with E | powerup |
 
-At the slow corner the wells sit at 0.68 V (p-well) and 0.66 V (n-well, below VDDA) after power-up, and at the fast corner at 0.36 V and 0.14 V (powerup bench). The bias is the reason for the higher power at the slow and fast corners: at the slow corner the forward-biased wells and their bipolars draw microamperes, and at the fast corner the lvt devices of the bias leak.
+The power bench also prints the well bias's part of each figure, its own current and its bipolars' collector current together (same run, S with E):
+
+| Mode | Typical | Slow | Fast |
+|---|---|---|---|
+| Fast, well bias | 0.36 uW, 22% | 1.99 uW, 45% | 2.71 uW, 64% |
+| Low-power, well bias | 0.36 uW, 88% | 2.54 uW, 70% | 2.70 uW, 93% |
+
+At the slow corner the wells sit at 0.68 V (p-well) and 0.66 V (n-well, below VDDA) after power-up, and at the fast corner at 0.36 V and 0.14 V (powerup bench). At the slow corner the forward-biased wells and their bipolars draw microamperes, and at the fast corner each replica branch of the bias draws what its replica passes. In low-power mode the bias is most of the power, which is why the power_lp stretch row is missed.
 
 ![Comparator delay against common mode](doc/comparator_delay.png)
 
-The comparator's delay at 4 mV against its input common mode, with all four inputs at one common mode and no DAC shift, from the cmp_sweep runs of the same CI run (E). `make delay-png SWEEP_RUNS=FOLDER` redraws it from a run's cmp_sweep folder. Both stages are weakest near 0.4 VDD, and the ADC's sampling state leaves that gap at cm_pos 0.5 of the slow corner, where dc_codes, comparator_mismatch and powerup_code_error stay open. signoff/pending lists every open row with its reason, doc/design_notes.md records each failure met and each attempt, and doc/design_review.rst the reviews of the plan and of the first cut.
+The comparator's delay at 4 mV against its input common mode, with all four inputs at one common mode and no DAC shift, from the cmp_sweep runs of the same CI run (E). `make delay-png SWEEP_RUNS=FOLDER` redraws it from a run's cmp_sweep folder. Both stages are weakest near 0.4 VDD. The sampling state shifts every DAC copy down by 3 VREF/8, so the NOR3 stage decides at the bottom of the input range and the NAND3 stage at the top; the two are equally fast near cm_pos 0.66 of the slow corner, where the slowest mismatch decisions lie (doc/design_notes.md, Operating points, holds the sweep of cm_pos). signoff/pending lists every open row with its reason, doc/design_notes.md records each failure met and each attempt, and doc/design_review.rst the reviews of the plan and of the first cut.
 
 ## Run time
 
-Every ngspice run uses one thread. CPU times are ngspice's analysis times summed over the runs of the same CI run, on eight cores; power and powerup print none, so theirs are wall times of single runs.
+Every ngspice run uses one thread. CPU times are ngspice's analysis times summed over the runs of the same CI run, on eight cores; powerup and settle print none, so theirs are wall times.
 
 | Bench | Runs | CPU, total | Longest run |
 |---|---|---|---|
-| dc | 54 | 66 min | 1.4 min |
-| convert | 6 | 43 min | 7.6 min |
-| power | 3 | about 42 min | 14.4 min |
-| cmp_mismatch | 160 | 41 min | 0.8 min |
-| powerup | 2 | about 8 min | about 4 min |
-| cmp_sweep | 6 | 3.5 min | 0.6 min |
-| cmp_delay | 15 + 15 | 2.3 min | 0.1 min |
-| settle | 6 | under 3 min | |
+| dc | 54 | 64 min | 1.4 min |
+| cmp_mismatch | 160 | 48 min | 0.8 min |
+| convert | 6 | 47 min | 8.5 min |
+| power | 3 | 23 min | 9.1 min |
+| powerup | 2 | about 6 min | about 3 min |
+| cmp_sweep | 6 | 4.8 min | 0.9 min |
+| settle | 6 | about 3 min | |
+| cmp_delay | 15 + 15 | 1.0 min | 0.1 min |
 
-The whole `.ci/run` took 36 min on eight cores and 215 CPU-minutes (user and system time), and a second clean-clone run of commit 4a7ab77, which changed only documents, took 31 min and 192 CPU-minutes on the same machine under a lighter load. The aims are 30 min and 180 CPU-minutes, and two cores would need about 100 to 110 min. The planted faults now run in the comparator's own configuration and take under a minute.
+The whole `.ci/run` took 30 min 23 s on eight cores and 205 CPU-minutes (12185 s user and 135 s system). The aims are 30 min and 180 CPU-minutes; two cores would need about 105 min. The planted faults run in the comparator's own configuration and take under a minute. `make crossings`, outside CI, took 47 CPU-minutes.
 
 ## Use
 

@@ -20,7 +20,7 @@ Each entry is a failure met while building punch-sar, with its cause and the fix
 
 **The NAND3 stage loses its gain above about 0.6 V at 1.0 V.** cmp_mismatch with all four inputs at one common mode (no shift, 6 samples, slow corner, drawn comparator with the well bias) gave an offset sigma of 57 mV at 0.10 V, 18 mV at 0.20 V, 6 mV at 0.35 V, 21 mV at 0.50 V and 66 mV at 0.65 V, and at 0.80 and 0.90 V every sample's offset lay beyond the 250 mV search. With its inputs near VDD the NAND3 stage is a clocked latch whose input devices are closed switches, and it still reports first. The first cut's sampling state, which shifts the high copies up by VREF/2, put the NAND3 inputs at VDD at cm_pos 1, where all six samples had offsets beyond 250 mV at the slow corner and at the fast corner.
 
-**The mismatch search read Q before the latch had set it.** cmp_mismatch stopped each run 10 ns after VALID rose and read Q at the last point. In one sample at the slow corner, cm_pos 0.5, the latch set Q 11 ns after VALID, so a Q at 0.39 V counted as low, the search turned the wrong way and reported an offset of 467 mV with 20 ns decisions (study run, 8 samples). The 232 mV sample at cm_pos 0.5 in a 40-sample study run came from the same misreading. The sample beyond 250 mV at cm_pos 0 in the clean-clone run of 7e77f07 was not run again. The bench now stops 50 ns after VALID, comparator.tcl times a decision at the later of VALID's rise and Q's last edge in the window, and an evaluation whose Q lies within a quarter of VDD of mid-supply where it is read fails. The 467 mV sample then gave -11 mV and 88 ns. The offset search now spans +-500 mV in ten halvings.
+**The mismatch search read Q before the latch had set it.** cmp_mismatch stopped each run 10 ns after VALID rose and read Q at the last point. In one sample at the slow corner, cm_pos 0.5, the latch set Q 11 ns after VALID, so a Q at 0.39 V counted as low, the search turned the wrong way and reported an offset of 467 mV with 20 ns decisions (study run, 8 samples). The 232 mV sample at cm_pos 0.5 in a 40-sample study run of the second state was most likely the same misreading; it was not run again. The sample beyond 250 mV at cm_pos 0 in the clean-clone run of 7e77f07 was not run again. The bench now stops 50 ns after VALID, comparator.tcl times a decision at the later of VALID's rise and Q's last edge in the window, and an evaluation whose Q lies within a quarter of VDD of mid-supply where it is read fails. The 467 mV sample then gave -11 mV and 88 ns. The offset search now spans +-500 mV in ten halvings.
 
 ## Well bias
 
@@ -88,7 +88,7 @@ Each cell gives the offset sigma and the slowest decision at offset +-4 mV. The 
 | 0.95 | 0.725 | 12 | 24.9 | 82 | 0.0000, 74.37 |
 | 1 | 0.750 | 12 | 28.3 | 73 | 0.0000, 75.23 |
 
-The slowest decisions lie at cm_pos 0.65 to 0.75, where the NAND3 stage takes over from the NOR3 stage, and every conversion was right. cm_pos 0.7 is kept as the row comparator_mismatch_worst_cm with 40 samples, and comparator_race_threshold moves there too, near cm_pos 0.66, where the stages alone are equally fast, and both rows read the same 40 runs.
+The slowest decisions lie at cm_pos 0.65 to 0.75, where the NAND3 stage takes over from the NOR3 stage, and every conversion was right. cm_pos 0.7 is kept as the row comparator_mismatch_worst_cm with 40 samples, and comparator_race_threshold moves there too, near cm_pos 0.66, where the stages alone are equally fast, and both rows read the same 40 runs. In the clean-clone run of a6147a5 they gave 237 ns at worst and one threshold in each of the 40 samples, and the offsets of all 120 samples at cm_pos 0, 0.5 and 1 lay inside the +-500 mV search (sigma 55.2, 10.8 and 33.8 mV).
 
 ## Crossings
 
@@ -158,3 +158,9 @@ The dc conversions' slowest decisions were 137 ns (ss, 1.0 V, 0 C), 107 ns (sf, 
 **The benches spent most of their time after the answer was known.** cmp_mismatch timed every search step to the end of a 3 us window at reltol 3e-5, and dc ran on after its hand-off. The comparator benches now run tracking and settling at the configuration's tolerance, switch to the tight one from 10 ns before CLKC rises until VALID rises, and stop 10 ns after VALID; dc stops 20 ns after DVALID, and dc and convert use KLU with a 100 ns step limit. Single runs before and after gave the same codes and offsets, one offset moved by one search step, and decision times moved by at most 2.5% (6.4% for the sample whose offset moved). Per run the CPU time fell by about half for cmp_mismatch, cmp_sweep and cmp_delay, and by about a third for dc and convert. The tolerance switch relies on ngspice 45 applying options given while a run started by `run` is paused, which no check in the decks confirms.
 
 **Buffering every logic output slowed the whole circuit by a third.** With kit buffers on all 37 outputs into the core a single conversion took 37 to 43 s instead of 27 to 30 s. Only SAMPLE, CLKC and FAST, which time the samplers and the comparator, keep their buffers. Without buffers on the DAC selects the samplers still open 9.6 ns before the first bottom plate moves at the slow corner, against 13.9 ns with them (first-cut sampling state).
+
+**The whole-circuit benches spend their time in switching events.** A fast-mode dc run at the slow corner takes about 750 Newton iterations for each DAC step, 300 to 600 for each comparator evaluation and about 25 for each clock edge, and its quiet stretches already sit at the 100 ns step limit; the lead-in before the first sample is 3 to 4% of a run. Attempts at the CI time, each compared against the previous deck on the same logic:
+1. dc releases reset before the first clock edge and ends 50 ns plus 12.25 periods in (the top plates and bootstrap capacitors at the first sample agree to five decimals), and convert's idle clock sources became three counted pulse sources and it stops 25 ns after its last hand-off: 2 to 3% less CPU, every code and figure the same.
+2. power runs with KLU and a 100 ns step limit, and its fast clock stops after the 57th pulse: 16 to 64% less CPU a run, every figure within 0.0003 uW.
+3. cmp_mismatch decided its first five halvings at reltol 1e-4 instead of 3e-5: no measurable change in CPU over 12 samples at cm_pos 0, and two offsets moved by one step, so it was not kept.
+Tried and left out: a 10 ns print step (no change), a 1 us step limit (more iterations in low-power mode, and the MSB decision of a zero input moved by 9 ns), Gear integration (25% more iterations), and xtrtol = 7, which cut iterations by a third but moved low-power decision times by up to 13%.
