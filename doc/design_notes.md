@@ -159,7 +159,7 @@ The dc conversions' slowest decisions were 137 ns (ss, 1.0 V, 0 C), 107 ns (sf, 
 
 **Buffering every logic output slowed the whole circuit by a third.** With kit buffers on all 37 outputs into the core a single conversion took 37 to 43 s instead of 27 to 30 s. Only SAMPLE, CLKC and FAST, which time the samplers and the comparator, keep their buffers. Without buffers on the DAC selects the samplers still open 9.6 ns before the first bottom plate moves at the slow corner, against 13.9 ns with them (first-cut sampling state).
 
-**The whole-circuit benches spend their time in switching events.** A fast-mode dc run at the slow corner takes about 750 Newton iterations for each DAC step, 300 to 600 for each comparator evaluation and about 25 for each clock edge, and its quiet stretches already sit at the 100 ns step limit; the lead-in before the first sample is 3 to 4% of a run. Attempts at the CI time, each compared against the previous deck on the same logic:
+**The whole-circuit benches spend their time in switching events.** A fast-mode dc run at the slow corner takes about 750 Newton iterations for each DAC step, 300 to 600 for each comparator evaluation and about 25 for each clock edge, and its quiet stretches already sit at the 100 ns step limit; the stretch before the first sample is 3 to 4% of a run. Attempts at the CI time, each compared against the previous deck on the same logic:
 1. dc releases reset before the first clock edge and ends 50 ns plus 12.25 periods in (the top plates and bootstrap capacitors at the first sample agree to five decimals), and convert's idle clock sources became three counted pulse sources and it stops 25 ns after its last hand-off: 2 to 3% less CPU, every code and figure the same.
 2. power runs with KLU and a 100 ns step limit, and its fast clock stops after the 57th pulse: 16 to 64% less CPU a run, every figure within 0.0003 uW.
 3. cmp_mismatch decided its first five halvings at reltol 1e-4 instead of 3e-5: no measurable change in CPU over 12 samples at cm_pos 0, and two offsets moved by one step, so it was not kept.
