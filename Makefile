@@ -14,7 +14,7 @@ endif
 export HOME
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all build netlists rtl unit test clean delay-png
+.PHONY: all build netlists rtl unit test clean delay-png datasheet
 
 include layout/layout.mk
 
@@ -61,10 +61,21 @@ test: build unit
 crossings: build
 	tclsh crossings/run.tcl crossings/punch_sar_crossings.toml 2
 
+# Run the SAR logic through the kit's stock OpenROAD flow and print its slack and violations
+.PHONY: flow
+flow:
+	tclsh flow/run.tcl
+
 # Plot the comparator delay from a sign-off run's cmp_sweep folders
 SWEEP_RUNS ?= build/signoff/punch_sar/spec/cmp_sweep
 delay-png:
 	$(PYTHON_EXE) doc/plot_delay.py $(SWEEP_RUNS) doc/comparator_delay.png
+
+# Write doc/datasheet.md and its charts from a sign-off run's values, naming the run
+SPEC_RUNS ?= build/signoff/punch_sar/spec
+RUN ?= a local run of make test
+datasheet: delay-png
+	$(PYTHON_EXE) doc/datasheet.py $(SPEC_RUNS) "$(RUN)"
 
 clean:
 	rm -rf build

@@ -144,6 +144,19 @@ module sar_logic (
     // Gate the comparator clock. The window flop changes only after a rising
     // edge of CLK, when ~CLK is already low, so the gate cannot glitch as long
     // as the inverter is faster than the flop.
+`ifdef SYNTHESIS
+    // Synthesis takes the kit's gating cell on the inverted clock, so the
+    // flow times CLKC as a clock. Its latch is open while CLK is high and
+    // holds the window through the low half, which removes the race above.
+    // A reset in the low half then ends CLKC at the next rising edge of CLK
+    // instead of at once.
+    sky130_fd_sc_hd__dlclkp_1 comparator_clock_gate (
+        .CLK(~CLK),
+        .GATE(evaluate),
+        .GCLK(CLKC)
+    );
+`else
     assign CLKC = ~CLK & evaluate;
+`endif
 
 endmodule

@@ -1,33 +1,20 @@
 #!/usr/bin/env tclsh
-# SAR logic testbench
+# SAR logic testbench and reset test
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-set build [file join $root build tests logic]
-set image [file join $build sar_logic_tb.vvp]
-cd $root
-file mkdir $build
+unset -nocomplain env(SIGNOFF_DIR)
 
-# Compile the logic with its testbench
-puts "compiling rtl/sar_logic.sv with tests/logic/sar_logic_tb.sv"
-if {[catch {exec iverilog -g2012 -Wall -o $image rtl/sar_logic.sv tests/logic/sar_logic_tb.sv 2>@1} message]} {
-    puts $message
-    puts "compilation failed"
-    exit 1
-}
-
-# Run it and keep its totals line
-set totals ""
-set channel [open "|vvp -n $image 2>@1" r]
+# Run both through the logic bench and keep its figure
+set figure ""
+set channel [open "|tclsh [list [file join $root scripts logic_bench.tcl]] $argv 2>@1" r]
 while {[gets $channel line] >= 0} {
     puts $line
     flush stdout
-    if {[regexp {^\d+ passed, \d+ failed$} $line]} {
-        set totals $line
-    }
+    regexp {^failures = (\d+)$} $line -> figure
 }
 
-# A run that ends without its totals has failed, whatever its exit status
-if {[catch {close $channel}] || ![regexp {^\d+ passed, 0 failed$} $totals]} {
+# A run that ends without its figure has failed, whatever its exit status
+if {[catch {close $channel}] || $figure ne "0"} {
     puts "SAR logic testbench failed"
     exit 1
 }

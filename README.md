@@ -34,6 +34,8 @@ At 1.0 V and 0 C the stages' thresholds leave almost no gate drive, so sar_well_
 | sar_core | spice/sar_core.spice | The analog blocks wired together |
 | punch_sar | spice/punch_sar.spice | sar_core and the logic, which runs in ngspice through d_cosim and Icarus (spice/sar_logic_ports.spice). SAMPLE, CLKC and FAST reach the core through sky130_fd_sc_hd buffers on VDDD |
 
+The whole-circuit benches co-simulate the logic's RTL (rtl/sar_logic.sv compiled by Icarus), not the OpenROAD flow's synthesised netlist with the kit's cell models. A gate-level co-simulation was not tried: CI already takes about 205 CPU-minutes with the RTL, and the flow's netlist is judged by its own timing and routing rows.
+
 ![Comparator layout](doc/sar_comparator_layout.png)
 
 The comparator layout is 619 um2. From the bottom it holds the NOR3 row in its own n-well on NWELL_BIAS, a routing channel, the latch and clock row, a second channel and the NAND3 row in a deep n-well with its p-well on PWELL_BIAS. Each stage row reads dummy, dummy, x1, x4, x4, x1, dummy, dummy, mirrored about the centre, and each regenerative pair swaps tracks at the axis so that both nodes see the same wiring. `make layout` writes build/layout/sar_comparator.gds and `make layout-png` the picture.

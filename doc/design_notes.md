@@ -147,6 +147,10 @@ The dc conversions' slowest decisions were 137 ns (ss, 1.0 V, 0 C), 107 ns (sf, 
 
 **The logic died after `alterparam` and `reset`.** ngspice reloads the co-simulation on `reset` and the second run had no ports, so the power bench's low-power half ran with dead logic. The power bench now runs one transient and changes MODE and the clock in mid-run.
 
+**The kit has no Liberty at the ADC's supply.** sky130_fd_sc_hd's slowest view is ss at -40 C and 1.28 V and its fastest ff at -40 C and 1.95 V, so flow/ times the routed logic there, not at 1.0 V and 1.2 V. The slow view gave 8.1 ns of setup slack on Q to DOUT (about 12 ns of the 20 ns that the SDC leaves Q after a comparator decision at the end of its half period); at 1.0 V that path is likely slower, and no run checks it. The whole-circuit benches co-simulate the RTL with 3 ns bridge delays, which do not time the gates either. Hold repair put 3.9 ns of buffers on Q at the slow view, because the SDC counts port delays from an ideal clock.
+
+**The comparator clock gate became the kit's gating cell for synthesis.** With `assign CLKC = ~CLK & evaluate` the flow saw CLKC as data. Under SYNTHESIS the RTL now instantiates sky130_fd_sc_hd__dlclkp_1 on the inverted clock, whose latch holds the window through the low half; Icarus and d_cosim keep the plain gate. The two differ only when reset falls in the low half: the gated cell ends CLKC at the next rising edge, the plain gate at once.
+
 ## Simulation
 
 **Whole-circuit runs were twenty times too slow.** ngspice takes the print step as the largest time step when none is given, so `.tran 0.2n` forced 0.2 ns steps through 28 us. The benches give a 1 ns print step and a 20 ns step limit, and the demo run fell from an estimated 40 min to 3 min.
