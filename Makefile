@@ -79,3 +79,9 @@ datasheet: delay-png
 
 clean:
 	rm -rf build
+
+# Convert a near-Nyquist sine on the model with the typical-corner parameters
+.PHONY: model
+model:
+	@mkdir -p build/model
+	tclsh scripts/sndr.tcl model model/typical.params build/model 1.1 0.5

@@ -1,0 +1,114 @@
+// punch-sar sine testbench on the model
+
+`timescale 1ns/1ps
+
+module punch_sar_tb;
+
+    // Conditions from plusargs
+    real vdd, vref, cm_pos, amplitude_dbfs, period;
+    int  samples, cycles, settle;
+    string codes_path;
+
+    // Pins
+    real vinp, vinn, vref_pin;
+    logic clk = 1'b0, rst_n = 1'b1, en = 1'b0, mode = 1'b0;
+    logic q, valid;
+    logic sample, clkc, fast, ref_hpd, ref_lnd, dvalid;
+    logic [7:0] ref_hp, ref_hn, ref_lp, ref_ln, dout;
+
+    sar_logic logic_block (
+        .CLK(clk), .RST_N(rst_n), .EN(en), .MODE(mode), .Q(q),
+        .SAMPLE(sample), .CLKC(clkc), .FAST(fast),
+        .REF_HP(ref_hp), .REF_HN(ref_hn), .REF_LP(ref_lp), .REF_LN(ref_ln),
+        .REF_HPD(ref_hpd), .REF_LND(ref_lnd), .DOUT(dout), .DVALID(dvalid)
+    );
+
+    punch_sar_model core (
+        .VINP(vinp), .VINN(vinn), .VREF(vref_pin),
+        .SAMPLE(sample), .CLKC(clkc), .FAST(fast),
+        .REF_HP(ref_hp), .REF_HN(ref_hn), .REF_LP(ref_lp), .REF_LN(ref_ln),
+        .REF_HPD(ref_hpd), .REF_LND(ref_lnd), .Q(q), .VALID(valid)
+    );
+
+    // Read a required real plusarg
+    function automatic real required(input string name);
+        real number;
+        if (!$value$plusargs({name, "=%f"}, number))
+            $fatal(1, "punch_sar_tb: no +%s= given", name);
+        return number;
+    endfunction
+
+    real vcm, amplitude, frequency;
+    int  file, written = 0, seen = 0;
+
+    // Differential input at time now, in ns
+    task automatic apply_input();
+        real phase, vid;
+        phase = 2.0 * 3.14159265358979 * frequency * $realtime;
+        vid = amplitude * $sin(phase);
+        vinp = vcm + vid / 2.0;
+        vinn = vcm - vid / 2.0;
+    endtask
+
+    initial begin
+        vdd = required("vdd");
+        vref = required("vref");
+        cm_pos = required("cm_pos");
+        amplitude_dbfs = required("amplitude_dbfs");
+        samples = int'(required("samples"));
+        cycles = int'(required("cycles"));
+        settle = int'(required("settle"));
+        if (!$value$plusargs("codes=%s", codes_path))
+            $fatal(1, "punch_sar_tb: no +codes=FILE given");
+
+        // Coherent sine at cycles/samples of the conversion rate, fast mode
+        period = 500.0;
+        vcm = 0.25 + cm_pos * (vdd - 0.5);
+        amplitude = vref * $pow(10.0, amplitude_dbfs / 20.0);
+        frequency = cycles * 1.0 / samples / (10.0 * period);
+        vref_pin = vref;
+        apply_input();
+        $display("punch_sar_tb: %0d samples, %0d cycles, %.2f dBFS, common mode %.3f V",
+                 samples, cycles, amplitude_dbfs, vcm);
+
+        file = $fopen(codes_path, "w");
+        if (file == 0) $fatal(1, "punch_sar_tb: cannot write %s", codes_path);
+
+        #1 rst_n = 1'b0;
+        #(period * 0.3) rst_n = 1'b1;
+        #(period * 0.2) en = 1'b1;
+    end
+
+    // Clock, once the period is known
+    initial begin
+        wait (period > 0.0);
+        forever #(period / 2.0) clk = ~clk;
+    end
+
+    // Move the input while the switches are on, every 10 ns
+    always @(posedge sample) begin
+        while (sample === 1'b1) begin
+            apply_input();
+            #10;
+        end
+        apply_input();
+    end
+
+    // Collect codes at the hand-off
+    always @(negedge clk) begin
+        if (dvalid === 1'b1) begin
+            if (^dout === 1'bx) $fatal(1, "punch_sar_tb: unknown code at %t", $realtime);
+            seen++;
+            if (seen > settle) begin
+                $fdisplay(file, "%0d", dout);
+                written++;
+                if (written == samples) begin
+                    $fclose(file);
+                    $display("punch_sar_tb: wrote %0d codes", written);
+                    $finish;
+                end
+            end
+        end
+    end
+
+endmodule

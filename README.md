@@ -131,6 +131,20 @@ make test
 
 CI runs `.ci/run`, which installs the Debian packages it needs and calls `make test`.
 
+Convert a near-Nyquist sine in fast mode with the real-number model (model/punch_sar_model.sv around rtl/sar_logic.sv in Icarus) at the typical corner, in seconds, and print its SNDR. It reads model/typical.params, which scripts/characterise.tcl wrote from typical-corner block runs; the sndr bench characterises the blocks again at each corner it judges:
+
+```
+make model
+```
+
+Run the SAR logic through the kit's stock OpenROAD flow (flow/, results under build/logic_flow) and print its worst setup and hold slack at the kit's slowest and fastest Liberty views and its routing violations:
+
+```
+make flow
+```
+
+Write doc/datasheet.md and its charts from a sign-off run (`make datasheet SPEC_RUNS=FOLDER SWEEP_RUNS=FOLDER RUN="words naming the run" PYTHON_EXE=...`).
+
 Run each block's shortest bench once at the crossings of process, supply, temperature and passives (ss and ff at 1.0 V, sf and fs at 1.0 V, 0 C and 1.2 V, 70 C, and the passives against the transistors), outside CI; the table lands in build/crossings/table.md and doc/design_notes.md records the last run:
 
 ```
