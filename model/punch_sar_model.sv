@@ -156,6 +156,14 @@ module punch_sar_model (
                 noise[mode][stage] = value({"noise_", key});
             end
 
+        // A bench that checks the logic rather than the analog blocks may leave the noise out
+        if ($test$plusargs("noiseless")) begin
+            $display("punch_sar_model: comparator noise left out (+noiseless)");
+            for (int mode = 0; mode < 2; mode++)
+                for (int stage = 0; stage < 2; stage++)
+                    noise[mode][stage] = 0.0;
+        end
+
         for (int copy = 0; copy < 4; copy++) begin
             tracked[copy] = 0.0;
             held[copy] = 0.0;

@@ -15,6 +15,10 @@ namespace eval characterise {
 
     # Source impedance of the input, per side
     variable source_resistance 1000.0
+
+    # Lower edge of the comparator noise band
+    # Flicker noise below it acts on a record as a slow offset, so it is left out.
+    variable noise_start 1e3
 }
 
 # Read a required environment variable
@@ -138,6 +142,7 @@ proc characterise::run {output} {
     variable residue_ref
     variable no_decision
     variable source_resistance
+    variable noise_start
 
     set vdd [environment SIGNOFF_VDD]
     set vref [environment SIGNOFF_VREF]
@@ -189,6 +194,39 @@ proc characterise::run {output} {
         }
     }
 
+    # Estimate each reporting stage's noise up to half the rate of its decision at residue_ref
+    set noises [dict create]
+    foreach mode {fast lp} fast {1 0} {
+        foreach stage {nand3 nor3} index {0 1} {
+            set reference [lindex [dict get $delays $mode $stage] 0]
+            if {$reference >= $no_decision} {
+                dict set noises $mode $stage 0.0
+                puts "characterise: $mode $stage never reports, noise left at 0"
+                continue
+            }
+            set bandwidth [expr {1.0 / (2.0 * $reference)}]
+            set name model_noise_${mode}_$stage
+            set replacements [list {^\.param stage=.*$} ".param stage=$index fast=$fast operating=$operating"]
+            lappend replacements {^\.param start=.*$} [format ".param start=%g bandwidth=%g" $noise_start $bandwidth]
+            set noisy [simulate [prepare model_noise.sp $name $replacements]]
+
+            # Check the pair sits balanced and evaluating
+            # A misspelt EVAL net leaves the stage precharged without any ngspice error, and only its
+            # vanishing gain shows it.
+            set pair_p [pick $noisy pair_p]
+            set pair_n [pick $noisy pair_n]
+            if {abs($pair_p - $pair_n) > 0.01} {
+                error "characterise: $mode $stage pair is not balanced ($pair_p V, $pair_n V)"
+            }
+            if {[pick $noisy gain_stop] < 1e-3} {
+                error "characterise: $mode $stage pair is not evaluating (gain [pick $noisy gain_stop])"
+            }
+            dict set noises $mode $stage [pick $noisy noise_input]
+            puts [format "characterise: %s %s noise %.3g V rms (estimate from .noise) over %.3g to %.3g Hz, pair at %.3f V, gain %.3g" \
+                $mode $stage [pick $noisy noise_input] $noise_start $bandwidth $pair_p [pick $noisy gain_stop]]
+        }
+    }
+
     # Write the file
     set handle [open $output w]
     puts $handle "# punch-sar model parameters, written by scripts/characterise.tcl at the $corner corner"
@@ -210,15 +248,19 @@ proc characterise::run {output} {
     puts $handle [format "residue_max %.6g" [lindex $residues end]]
     puts $handle [format "no_decision %.6g" $no_decision]
     puts $handle "# Offsets are zero because the corner runs carry no mismatch."
-    puts $handle "# Comparator noise is not yet characterised: its .noise estimate needs the stage held at its"
-    puts $handle "# evaluating operating point, where the DC solution lets the self-stop precharge it."
+    puts $handle "# Comparator noise is an estimate from .noise, referred to the input, of each stage held evaluating"
+    puts $handle [format "# at its balance point and integrated from %g Hz to 1/(2 delay_ref). A stage that never reports keeps 0." $noise_start]
     foreach mode {fast lp} {
         foreach stage {nand3 nor3} {
             lassign [dict get $delays $mode $stage] reference slope
             puts $handle [format "delay_ref_${mode}_$stage %.6g" $reference]
             puts $handle [format "delay_slope_${mode}_$stage %.6g" $slope]
             puts $handle "offset_${mode}_$stage 0"
-            puts $handle "noise_${mode}_$stage 0"
+            set noise [dict get $noises $mode $stage]
+            if {$noise > 0} {
+                puts $handle "# noise_${mode}_$stage is an estimate from .noise, V rms"
+            }
+            puts $handle [format "noise_${mode}_$stage %.6g" $noise]
         }
     }
     close $handle

@@ -151,6 +151,8 @@ The dc conversions' slowest decisions were 137 ns (ss, 1.0 V, 0 C), 107 ns (sf, 
 
 **The comparator clock gate became the kit's gating cell for synthesis.** With `assign CLKC = ~CLK & evaluate` the flow saw CLKC as data. Under SYNTHESIS the RTL now instantiates sky130_fd_sc_hd__dlclkp_1 on the inverted clock, whose latch holds the window through the low half; Icarus and d_cosim keep the plain gate. The two differ only when reset falls in the low half: the gated cell ends CLKC at the next rising edge, the plain gate at once.
 
+**The model's comparator noise from .noise is large, and probably overstated.** ngspice's devices are silent in transient, so the model takes each stage's input-referred noise from a .noise run (benches/model_noise.sp). With CLKC high and equal inputs the DC solution had VALID set and the self-stop precharging both stages, so the first attempt found nothing to linearise. The deck now holds the stage's own EVAL nets at their evaluating levels through 1 ohm and starts the pair at VDD/2 by .nodeset, so Newton stays on the balance point, and integrates the input-referred density from 1 kHz to 1/(2 t) with t the stage's delay at 4 mV. Runs of the sndr bench gave 8.6 mV rms for the NOR3 x4 stage at typical (to 18.3 MHz), 5.1 mV at the slow corner and 3.3 mV at the fast corner, and the model's SNDR fell from 49.6 to 33.7 dB at typical (37.6 dB slow, 40.5 dB fast). At the balance point the pair's gain from the input is only 0.04 to 0.09 and the eight cross-coupled nfets carry about 87% of the noise power, while in a real decision those devices are off for most of the time the input builds up, so a flat density over that band likely overstates the noise. No transient-noise check of the comparator was run, so sndr_fast stays open. The logic bench runs the model without noise (+noiseless), because it checks the logic's codes within 2 LSB.
+
 ## Simulation
 
 **Whole-circuit runs were twenty times too slow.** ngspice takes the print step as the largest time step when none is given, so `.tran 0.2n` forced 0.2 ns steps through 28 us. The benches give a 1 ns print step and a 20 ns step limit, and the demo run fell from an estimated 40 min to 3 min.
