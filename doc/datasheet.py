@@ -163,6 +163,13 @@ def main(folder, run):
         parts += ["", f"## {TITLES[section]}", "", table(rows, values, section)]
     parts += [
         "",
+        "sndr_fast carries each comparator stage's noise as an estimate from .noise at the stage's balance"
+        " point, which doc/design_notes.md (Model) expects to overstate it. logic_slack is timed at the"
+        " kit's slowest and fastest sky130_fd_sc_hd Liberty views (ss, -40 C, 1.28 V and ff, -40 C, 1.95 V),"
+        " since the kit has none at 1.0 or 1.2 V.",
+    ]
+    parts += [
+        "",
         "## Curves",
         "",
         "![Comparator delay against common mode](comparator_delay.png)",
@@ -174,6 +181,9 @@ def main(folder, run):
         "",
         "Analog power, VREF included, split into the well bias with its bipolars' collector current and the"
         " rest, in fast mode at each corner and in low-power mode at typical (S with E).",
+        "",
+        "The model's transfer curve with DNL and INL from a code histogram, and its output spectrum, are not"
+        " drawn yet.",
         "",
     ]
     with open(os.path.join(HERE, "datasheet.md"), "w") as stream:

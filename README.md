@@ -59,7 +59,7 @@ A conversion takes ten clock cycles: sampling in cycle 0, decisions on bits 7 to
 
 ## Results
 
-All figures below come from one clean-clone `.ci/run` of commit a6147a5 (`make test`, which runs `signoff run` on signoff/punch_sar.toml and signoff/sar_comparator.toml), whose tables land in build/signoff/NAME/spec/table.md. The view column says what was simulated: E is the drawn comparator's extraction (capacitance only), and S with E is the whole circuit from its schematics and SPICE netlists with that extraction in place of the comparator. No figure comes from the model yet. The corners are typical (tt, 1.1 V, 27 C), slow (ss, 1.0 V, 0 C) and fast (ff, 1.2 V, 70 C).
+All figures below come from one clean-clone `.ci/run` of commit 0c5d5fb (`make test`, which runs `signoff run` on signoff/punch_sar.toml and signoff/sar_comparator.toml), whose tables land in build/signoff/NAME/spec/table.md. The view column says what was simulated: E is the drawn comparator's extraction (capacitance only), and S with E is the whole circuit from its schematics and SPICE netlists with that extraction in place of the comparator. M is the real-number model, characterised at the same corner from runs of the same netlists. The corners are typical (tt, 1.1 V, 27 C), slow (ss, 1.0 V, 0 C) and fast (ff, 1.2 V, 70 C).
 
 | Row | Limit | Typical | Slow | Fast | View | Bench |
 |---|---|---|---|---|---|---|
@@ -82,6 +82,11 @@ All figures below come from one clean-clone `.ci/run` of commit a6147a5 (`make t
 | powerup_idle_settled | 0.5 to 2 | | 0.90 | 1.03 | S with E | powerup |
 | powerup_idle_current | at most 10 uA | | 3.3 uA | 2.6 uA | S with E | powerup |
 | powerup_well_settled | at most 50 mV | | 2.0 mV | 18 mV | S with E | powerup |
+| sndr_fast | at least 44 dB | 33.7 dB | 37.6 dB | 40.5 dB | M, comparator noise estimated from .noise | sndr |
+| model_dc_agreement | at most 1 LSB | not built | | | M against S with E | |
+| logic_bench | 0 failed checks | 0 of 43814 | | | RTL in Icarus around the model (without noise) and a reset test | logic_bench |
+| logic_slack | at least 0 ns | +0.115 ns (hold, fast view) | | | routed logic at the kit's ss 1.28 V and ff 1.95 V Liberty | logic_flow |
+| logic_routing | 0 violations | 0 | | | routed logic | logic_flow |
 
 The power bench also prints the well bias's part of each figure, its own current and its bipolars' collector current together (same run, S with E):
 
@@ -92,26 +97,31 @@ The power bench also prints the well bias's part of each figure, its own current
 
 At the slow corner the wells sit at 0.68 V (p-well) and 0.66 V (n-well, below VDDA) after power-up, and at the fast corner at 0.36 V and 0.14 V (powerup bench). At the slow corner the forward-biased wells and their bipolars draw microamperes, and at the fast corner each replica branch of the bias draws what its replica passes. In low-power mode the bias is most of the power, which is why the power_lp stretch row is missed.
 
+sndr_fast is missed with the model's comparator noise as estimated from .noise: 8.6 mV rms for the NOR3 x4 stage at typical, linearised at the stage's balance point and integrated to half the inverse decision time. Without that noise the same bench gives 49.4 to 49.6 dB. doc/design_notes.md (Model) gives the reasons to think the estimate overstates the noise; no transient-noise check has been run, so the row stays open. The datasheet, doc/datasheet.md, is written by doc/datasheet.py from the same run's values.
+
 ![Comparator delay against common mode](doc/comparator_delay.png)
 
 The comparator's delay at 4 mV against its input common mode, with all four inputs at one common mode and no DAC shift, from the cmp_sweep runs of the same CI run (E). `make delay-png SWEEP_RUNS=FOLDER` redraws it from a run's cmp_sweep folder. Both stages are weakest near 0.4 VDD. The sampling state shifts every DAC copy down by 3 VREF/8, so the NOR3 stage decides at the bottom of the input range and the NAND3 stage at the top; the two are equally fast near cm_pos 0.66 of the slow corner, where the slowest mismatch decisions lie (doc/design_notes.md, Operating points, holds the sweep of cm_pos). signoff/pending lists every open row with its reason, doc/design_notes.md records each failure met and each attempt, and doc/design_review.rst the reviews of the plan and of the first cut.
 
 ## Run time
 
-Every ngspice run uses one thread. CPU times are ngspice's analysis times summed over the runs of the same CI run, on eight cores; powerup and settle print none, so theirs are wall times.
+Every ngspice run uses one thread. CPU times are ngspice's analysis times summed over the runs of the same CI run, on eight cores; powerup and settle print none, so theirs are wall times, and the command benches' are from single runs.
 
 | Bench | Runs | CPU, total | Longest run |
 |---|---|---|---|
-| dc | 54 | 64 min | 1.4 min |
-| cmp_mismatch | 160 | 48 min | 0.8 min |
-| convert | 6 | 47 min | 8.5 min |
-| power | 3 | 23 min | 9.1 min |
+| dc | 54 | 53 min | 1.3 min |
+| convert | 6 | 45 min | 8.1 min |
+| cmp_mismatch | 160 | 41 min | 0.5 min |
+| power | 3 | 18 min | 6.6 min |
 | powerup | 2 | about 6 min | about 3 min |
-| cmp_sweep | 6 | 4.8 min | 0.9 min |
+| cmp_sweep | 6 | 3.0 min | 0.5 min |
 | settle | 6 | about 3 min | |
-| cmp_delay | 15 + 15 | 1.0 min | 0.1 min |
+| logic_flow | 1 | about 1.8 min | |
+| sndr | 3 | about 1.5 min | about 0.5 min |
+| cmp_delay | 15 + 15 | 0.9 min | 0.1 min |
+| logic_bench | 1 | under 2 s | |
 
-The whole `.ci/run` took 30 min 23 s on eight cores and 205 CPU-minutes (12185 s user and 135 s system). The aims are 30 min and 180 CPU-minutes; two cores would need about 105 min. The planted faults run in the comparator's own configuration and take under a minute. `make crossings`, outside CI, took 47 CPU-minutes.
+The whole `.ci/run` of commit 0c5d5fb took 26 min 12 s on eight cores and 178 CPU-minutes (10570 s user and 139 s system), inside the aims of 30 min and 180 CPU-minutes; two cores would need about 90 min. An earlier clean-clone run of commit a6147a5, without the model and logic benches, took 30 min 23 s and 205 CPU-minutes while other simulations shared the machine, so the CPU time moves by about 15% with the load. The planted faults take under a minute. `make crossings`, outside CI, took 47 CPU-minutes.
 
 ## Use
 

@@ -133,6 +133,10 @@ The dc conversions' slowest decisions were 137 ns (ss, 1.0 V, 0 C), 107 ns (sf, 
 
 **W = 0.36 um has no nfet bin in the combined models.** Every device is at least 0.42 um wide.
 
+## Model
+
+**The model's comparator noise from .noise is large, and probably overstated.** ngspice's devices are silent in transient, so the model takes each stage's input-referred noise from a .noise run (benches/model_noise.sp). With CLKC high and equal inputs the DC solution had VALID set and the self-stop precharging both stages, so the first attempt found nothing to linearise. The deck now holds the stage's own EVAL nets at their evaluating levels through 1 ohm and starts the pair at VDD/2 by .nodeset, so Newton stays on the balance point, and integrates the input-referred density from 1 kHz to 1/(2 t) with t the stage's delay at 4 mV. Runs of the sndr bench gave 8.6 mV rms for the NOR3 x4 stage at typical (to 18.3 MHz), 5.1 mV at the slow corner and 3.3 mV at the fast corner, and the model's SNDR fell from 49.6 to 33.7 dB at typical (37.6 dB slow, 40.5 dB fast). At the balance point the pair's gain from the input is only 0.04 to 0.09 and the eight cross-coupled nfets carry about 87% of the noise power, while in a real decision those devices are off for most of the time the input builds up, so a flat density over that band likely overstates the noise. No transient-noise check of the comparator was run, so sndr_fast stays open. The logic bench runs the model without noise (+noiseless), because it checks the logic's codes within 2 LSB.
+
 ## Logic and co-simulation
 
 **A 46-bit output vector lost its upper bits.** Icarus co-simulation passes at most 32 bits through one port, so the wrapper splits the outputs into a 14-bit control vector and a 32-bit reference vector.
@@ -150,8 +154,6 @@ The dc conversions' slowest decisions were 137 ns (ss, 1.0 V, 0 C), 107 ns (sf, 
 **The kit has no Liberty at the ADC's supply.** sky130_fd_sc_hd's slowest view is ss at -40 C and 1.28 V and its fastest ff at -40 C and 1.95 V, so flow/ times the routed logic there, not at 1.0 V and 1.2 V. The slow view gave 8.1 ns of setup slack on Q to DOUT (about 12 ns of the 20 ns that the SDC leaves Q after a comparator decision at the end of its half period); at 1.0 V that path is likely slower, and no run checks it. The whole-circuit benches co-simulate the RTL with 3 ns bridge delays, which do not time the gates either. Hold repair put 3.9 ns of buffers on Q at the slow view, because the SDC counts port delays from an ideal clock.
 
 **The comparator clock gate became the kit's gating cell for synthesis.** With `assign CLKC = ~CLK & evaluate` the flow saw CLKC as data. Under SYNTHESIS the RTL now instantiates sky130_fd_sc_hd__dlclkp_1 on the inverted clock, whose latch holds the window through the low half; Icarus and d_cosim keep the plain gate. The two differ only when reset falls in the low half: the gated cell ends CLKC at the next rising edge, the plain gate at once.
-
-**The model's comparator noise from .noise is large, and probably overstated.** ngspice's devices are silent in transient, so the model takes each stage's input-referred noise from a .noise run (benches/model_noise.sp). With CLKC high and equal inputs the DC solution had VALID set and the self-stop precharging both stages, so the first attempt found nothing to linearise. The deck now holds the stage's own EVAL nets at their evaluating levels through 1 ohm and starts the pair at VDD/2 by .nodeset, so Newton stays on the balance point, and integrates the input-referred density from 1 kHz to 1/(2 t) with t the stage's delay at 4 mV. Runs of the sndr bench gave 8.6 mV rms for the NOR3 x4 stage at typical (to 18.3 MHz), 5.1 mV at the slow corner and 3.3 mV at the fast corner, and the model's SNDR fell from 49.6 to 33.7 dB at typical (37.6 dB slow, 40.5 dB fast). At the balance point the pair's gain from the input is only 0.04 to 0.09 and the eight cross-coupled nfets carry about 87% of the noise power, while in a real decision those devices are off for most of the time the input builds up, so a flat density over that band likely overstates the noise. No transient-noise check of the comparator was run, so sndr_fast stays open. The logic bench runs the model without noise (+noiseless), because it checks the logic's codes within 2 LSB.
 
 ## Simulation
 
