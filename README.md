@@ -121,7 +121,7 @@ Every ngspice run uses one thread. CPU times are ngspice's analysis times summed
 | cmp_delay | 15 + 15 | 0.9 min | 0.1 min |
 | logic_bench | 1 | under 2 s | |
 
-The whole `.ci/run` of commit 0c5d5fb took 26 min 12 s on eight cores and 178 CPU-minutes (10570 s user and 139 s system), inside the aims of 30 min and 180 CPU-minutes; two cores would need about 90 min. An earlier clean-clone run of commit a6147a5, without the model and logic benches, took 30 min 23 s and 205 CPU-minutes while other simulations shared the machine, so the CPU time moves by about 15% with the load. The planted faults take under a minute. `make crossings`, outside CI, took 47 CPU-minutes.
+The whole `.ci/run` of commit 0c5d5fb took 26 min 12 s on eight cores and 178 CPU-minutes (10570 s user and 139 s system), inside the aims of 30 min and 180 CPU-minutes. A second clean-clone run of commit d84276f, which changed only documents, took 31 min 55 s and 206 CPU-minutes with nothing else running, and an earlier run of commit a6147a5, without the model and logic benches, took 30 min 23 s and 205 CPU-minutes. The same work therefore varies by about 15% between runs on this machine, and the aims are not met reliably; two cores would need about 90 to 105 min. The planted faults take under a minute. `make crossings`, outside CI, took 47 CPU-minutes.
 
 ## Use
 
