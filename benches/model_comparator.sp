@@ -1,9 +1,6 @@
 Model characterisation of one comparator stage
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
-.include "$ROOT/build/xschem/sar_sample.spice"
-.include "$ROOT/spice/sar_cdac.spice"
-.include "$ROOT/spice/sar_well_bias.spice"
 .include "$ROOT/spice/sar_well_parasitics.spice"
 
 * Stage, strength, operating point and residues

@@ -1,10 +1,6 @@
 Model characterisation of the sampler and DAC
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
-.include "$ROOT/build/xschem/sar_sample.spice"
-.include "$ROOT/build/xschem/sar_dac_switch.spice"
-.include "$ROOT/spice/sar_cdac.spice"
-.include "$ROOT/spice/sar_well_bias.spice"
 .include "$ROOT/spice/sar_well_parasitics.spice"
 .include "$ROOT/spice/sar_core.spice"
 

@@ -1,7 +1,6 @@
 Model noise of one comparator stage
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
-.include "$ROOT/spice/sar_well_bias.spice"
 .include "$ROOT/spice/sar_well_parasitics.spice"
 
 * Stage, strength, operating point and noise band

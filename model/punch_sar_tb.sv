@@ -1,13 +1,14 @@
-// punch-sar sine testbench on the model
+// punch-sar sine and ramp testbench on the model
 
 `timescale 1ns/1ps
 
 module punch_sar_tb;
 
     // Conditions from plusargs
-    real vdd, vref, cm_pos, amplitude_dbfs, period;
+    real vdd, vref, cm_pos, amplitude_dbfs, overrange, period;
     int  samples, cycles, settle;
-    string codes_path;
+    bit  ramp;
+    string codes_path, inputs_path;
 
     // Pins
     real vinp, vinn, vref_pin;
@@ -38,14 +39,19 @@ module punch_sar_tb;
         return number;
     endfunction
 
-    real vcm, amplitude, frequency;
-    int  file, written = 0, seen = 0;
+    real vcm, amplitude, frequency, span, duration, sampled;
+    int  file, inputs_file = 0, written = 0, seen = 0;
 
     // Differential input at time now, in ns
     task automatic apply_input();
         real phase, vid;
-        phase = 2.0 * 3.14159265358979 * frequency * $realtime;
-        vid = amplitude * $sin(phase);
+        if (ramp) begin
+            vid = -span + 2.0 * span * $realtime / duration;
+            if (vid > span) vid = span;
+        end else begin
+            phase = 2.0 * 3.14159265358979 * frequency * $realtime;
+            vid = amplitude * $sin(phase);
+        end
         vinp = vcm + vid / 2.0;
         vinn = vcm - vid / 2.0;
     endtask
@@ -54,25 +60,42 @@ module punch_sar_tb;
         vdd = required("vdd");
         vref = required("vref");
         cm_pos = required("cm_pos");
-        amplitude_dbfs = required("amplitude_dbfs");
         samples = int'(required("samples"));
-        cycles = int'(required("cycles"));
         settle = int'(required("settle"));
+        ramp = $test$plusargs("ramp");
+        if (ramp) begin
+            overrange = required("overrange");
+        end else begin
+            amplitude_dbfs = required("amplitude_dbfs");
+            cycles = int'(required("cycles"));
+        end
         if (!$value$plusargs("codes=%s", codes_path))
             $fatal(1, "punch_sar_tb: no +codes=FILE given");
 
-        // Coherent sine at cycles/samples of the conversion rate, fast mode
+        // Coherent sine at cycles/samples of the conversion rate, or a ramp, fast mode
         period = 500.0;
         vcm = 0.25 + cm_pos * (vdd - 0.5);
         amplitude = vref * $pow(10.0, amplitude_dbfs / 20.0);
         frequency = cycles * 1.0 / samples / (10.0 * period);
+        span = (1.0 + overrange) * vref;
+        duration = (samples + settle + 1) * 10.0 * period;
         vref_pin = vref;
         apply_input();
-        $display("punch_sar_tb: %0d samples, %0d cycles, %.2f dBFS, common mode %.3f V",
-                 samples, cycles, amplitude_dbfs, vcm);
+        if (ramp)
+            $display("punch_sar_tb: %0d samples, ramp from %.4f V to %.4f V, common mode %.3f V",
+                     samples, -span, span, vcm);
+        else
+            $display("punch_sar_tb: %0d samples, %0d cycles, %.2f dBFS, common mode %.3f V",
+                     samples, cycles, amplitude_dbfs, vcm);
 
         file = $fopen(codes_path, "w");
         if (file == 0) $fatal(1, "punch_sar_tb: cannot write %s", codes_path);
+
+        // Open the optional file of sampled inputs, one a code
+        if ($value$plusargs("inputs=%s", inputs_path)) begin
+            inputs_file = $fopen(inputs_path, "w");
+            if (inputs_file == 0) $fatal(1, "punch_sar_tb: cannot write %s", inputs_path);
+        end
 
         #1 rst_n = 1'b0;
         #(period * 0.3) rst_n = 1'b1;
@@ -94,6 +117,9 @@ module punch_sar_tb;
         apply_input();
     end
 
+    // Keep the differential input the switches open on
+    always @(negedge sample) sampled = vinp - vinn;
+
     // Collect codes at the hand-off
     always @(negedge clk) begin
         if (dvalid === 1'b1) begin
@@ -101,9 +127,11 @@ module punch_sar_tb;
             seen++;
             if (seen > settle) begin
                 $fdisplay(file, "%0d", dout);
+                if (inputs_file != 0) $fdisplay(inputs_file, "%.7f", sampled);
                 written++;
                 if (written == samples) begin
                     $fclose(file);
+                    if (inputs_file != 0) $fclose(inputs_file);
                     $display("punch_sar_tb: wrote %0d codes", written);
                     $finish;
                 end

@@ -90,21 +90,26 @@ proc characterise::pick {values name} {
     return [dict get $values $name]
 }
 
-# Count the units on each plate of one DAC copy
+# Count the units on each plate of one DAC copy in the netlist being simulated
 proc characterise::units {} {
-    variable root
-    set handle [open [file join $root spice sar_cdac.spice] r]
+    set path [environment SIGNOFF_NETLIST]
+    set handle [open $path r]
     set text [read $handle]
     close $handle
     set counts [dict create]
+    set inside 0
     foreach line [split $text "\n"] {
-        if {[regexp {^XC([0-7D])_\d+ TOP (\S+) sky130_fd_pr__cap_mim_m3_1} $line -> plate]} {
-            dict incr counts $plate
+        if {[regexp -nocase {^\.subckt\s+sar_cdac\s} $line]} {
+            set inside 1
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^XC([0-7D])_\d+ TOP (\S+) sky130_fd_pr__cap_mim_m3_1} $line -> plate]} {
+            dict incr counts [string toupper $plate]
         }
     }
     foreach plate {7 6 5 4 3 2 1 0 D} {
         if {![dict exists $counts $plate]} {
-            error "characterise: no units on plate $plate of sar_cdac"
+            error "characterise: no units on plate $plate of sar_cdac in $path"
         }
     }
     return $counts

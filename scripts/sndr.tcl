@@ -136,6 +136,21 @@ proc sndr::report {path {signal_bin {}}} {
     return $result
 }
 
+# Write bins 1 to N/2 in dB against a full-scale sine of the given peak, one bin a line
+proc sndr::write_spectrum {samples path {full_scale 128.0}} {
+    set power [power_spectrum $samples]
+    set count [llength $samples]
+    set reference [expr {pow($full_scale * $count / 2.0, 2)}]
+    set handle [open $path w]
+    puts $handle "# bin dbfs, $count samples, full scale a sine of peak $full_scale, written by scripts/sndr.tcl"
+    for {set i 1} {$i < [llength $power]} {incr i} {
+        # Floor an empty bin at -200 dBFS to keep the logarithm finite
+        set bin [expr {max([lindex $power $i], $reference * 1e-20)}]
+        puts $handle [format "%d %.3f" $i [expr {10.0 * log10($bin / $reference)}]]
+    }
+    close $handle
+}
+
 # Convert the coherent sine on the model in fast mode and report its spectrum
 proc sndr::run_model {parameters folder vdd vref {seed 1}} {
     set root [file normalize [file join [file dirname [info script]] ..]]
@@ -160,6 +175,18 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             puts stderr $message
             exit 1
         }
+        exit 0
+    }
+    if {[lindex $argv 0] eq "spectrum"} {
+        if {[llength $argv] < 3 || [llength $argv] > 4} {
+            puts stderr "usage: tclsh scripts/sndr.tcl spectrum CODES OUTPUT \[FULL_SCALE\]"
+            exit 2
+        }
+        if {[catch {sndr::write_spectrum [sndr::read_samples [lindex $argv 1]] {*}[lrange $argv 2 end]} message]} {
+            puts stderr $message
+            exit 1
+        }
+        puts "sndr: wrote [lindex $argv 2]"
         exit 0
     }
     if {[llength $argv] < 1 || [llength $argv] > 2} {

@@ -39,3 +39,32 @@ expect_error "garbled code file fails" {sndr::read_samples [file join $cases mod
 expect_error "short record fails" {sndr::analyse [sndr::read_samples [file join $cases model_codes_short.txt]]} "*not a power of 2*"
 expect_error "record of 3000 samples fails" {sndr::analyse [model_test_record 3000 11 100.0 0.5]} "*not a power of 2*"
 expect_error "noiseless record fails" {sndr::analyse [lrepeat 64 128]} "*no signal*"
+
+puts "== model against circuit"
+source [file join $root scripts model_dc.tcl]
+expect "largest code difference" [model_dc::largest_difference {100 128 200} {101 128 198}] 2
+expect "largest code difference, lists swapped" [model_dc::largest_difference {101 128 198} {100 128 200}] 2
+expect "worst difference first" [model_dc::largest_difference {10 20} {13 21}] 3
+expect "worst difference last" [model_dc::largest_difference {10 20} {11 23}] 3
+expect "equal codes differ by 0" [model_dc::largest_difference {0 255 128} {0 255 128}] 0
+expect_error "lists of unequal length fail" {model_dc::largest_difference {1 2 3} {1 2}} "*3 circuit codes against 2 model codes*"
+expect_error "no circuit code fails" {model_dc::largest_difference {} {}} "*no circuit code*"
+expect_error "a code that is not a number fails" {model_dc::largest_difference {1 x} {1 2}} "*'x' is not a code*"
+expect "model codes read" [model_dc::read_codes [file join $cases ramp_codes.txt]] {0 1 2 3} 
+expect_error "missing model code file fails" {model_dc::read_codes [file join $cases model_no_such_file.txt]} "*cannot read*"
+expect_error "garbled model code file fails" {model_dc::read_codes [file join $cases model_codes_garbled.txt]} "*line 3*not a number*"
+expect_error "fractional model code fails" {model_dc::read_codes [file join $cases model_dc_codes_fraction.txt]} "*'12.5'*not an 8-bit code*"
+expect_error "model code of 256 fails" {model_dc::read_codes [file join $cases model_dc_codes_range.txt]} "*'256'*not an 8-bit code*"
+
+# Conversions as conversion::analyse gives them, inputs in volts at an LSB of 3.90625 mV
+proc model_dc_test_conversions {inputs_lsb codes} {
+    set conversions {}
+    foreach input $inputs_lsb code $codes {
+        lappend conversions [dict create input [expr {$input * 0.00390625}] code $code]
+    }
+    return $conversions
+}
+expect "circuit codes in order" [model_dc::circuit_codes [model_dc_test_conversions {0 64 -64 38.5 -89.5} {128 192 64 166 38}] 0.00390625] {128 192 64 166 38}
+expect_error "a sampled input 1 LSB off the list fails" {model_dc::circuit_codes [model_dc_test_conversions {0 64 -63 38.5 -89.5} {128 192 65 166 38}] 0.00390625} "*sampled -63.000 LSB where the list gives -64.000 LSB*"
+expect_error "inputs in the wrong order fail" {model_dc::circuit_codes [model_dc_test_conversions {0 -64 64 38.5 -89.5} {128 64 192 166 38}] 0.00390625} "*sampled -64.000 LSB where the list gives +64.000 LSB*"
+expect_error "four conversions fail" {model_dc::circuit_codes [model_dc_test_conversions {0 64 -64 38.5} {128 192 64 166}] 0.00390625} "*finished 4 conversions, not 5*"

@@ -1,0 +1,180 @@
+# Code density linearity of a ramp record
+
+namespace eval linearity {
+    variable codes 256
+}
+
+# Read one code a line, every line a code from 0 to 255
+proc linearity::read_codes {path} {
+    variable codes
+    if {![file readable $path]} {
+        error "linearity: cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set record {}
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        # Scan as decimal, because Tcl would read a leading zero as octal
+        if {![regexp {^[0-9]+$} $line] || [scan $line %d code] != 1 || $code >= $codes} {
+            error "linearity: line $number of $path is not a code: '$line'"
+        }
+        lappend record $code
+    }
+    if {[llength $record] == 0} {
+        error "linearity: $path holds no codes"
+    }
+    return $record
+}
+
+# Hits of each code, code 0 first
+proc linearity::histogram {record} {
+    variable codes
+    set hits [lrepeat $codes 0]
+    foreach code $record {
+        if {![string is integer -strict $code] || $code < 0 || $code >= $codes} {
+            error "linearity: '$code' is not a code"
+        }
+        lset hits $code [expr {[lindex $hits $code] + 1}]
+    }
+    return $hits
+}
+
+# DNL of codes 1 to 254 and end-point INL of transitions 1 to 255, in LSB.
+# The end codes collect the overrange of the ramp, so they are left out of the average width.
+proc linearity::analyse {hits} {
+    variable codes
+    set last [expr {$codes - 1}]
+    if {[llength $hits] != $codes} {
+        error "linearity: histogram has [llength $hits] codes, expected $codes"
+    }
+    foreach end [list 0 $last] {
+        if {[lindex $hits $end] == 0} {
+            error "linearity: the ramp never reached code $end"
+        }
+    }
+
+    # Average width of the inner codes
+    set inner [lrange $hits 1 end-1]
+    set total [tcl::mathop::+ {*}$inner]
+    if {$total == 0} {
+        error "linearity: no hits between the end codes"
+    }
+    set width [expr {double($total) / ($codes - 2)}]
+
+    # Widths against the average, and their running sum at each transition
+    set dnl {}
+    set inl [list 0.0]
+    set sum 0.0
+    set missing 0
+    foreach count $inner {
+        set step [expr {$count / $width - 1.0}]
+        lappend dnl $step
+        set sum [expr {$sum + $step}]
+        lappend inl $sum
+        if {$count == 0} {
+            incr missing
+        }
+    }
+
+    # Pick the extremes
+    set result [dict create dnl $dnl inl $inl missing_codes $missing hits_per_code $width]
+    foreach {name values} [list dnl $dnl inl $inl] {
+        set high [lindex $values 0]
+        set low $high
+        foreach value $values {
+            if {$value > $high} {
+                set high $value
+            }
+            if {$value < $low} {
+                set low $value
+            }
+        }
+        dict set result ${name}_max $high
+        dict set result ${name}_min $low
+    }
+    return $result
+}
+
+# Print the figures of an analysis
+proc linearity::print {result} {
+    puts [format "hits_per_code = %.1f" [dict get $result hits_per_code]]
+    foreach name {dnl_max dnl_min inl_max inl_min} {
+        puts [format "%s = %.3f" $name [dict get $result $name]]
+    }
+    puts [format "missing_codes = %d" [dict get $result missing_codes]]
+}
+
+# Print the figures of a code file
+proc linearity::report {path} {
+    set result [analyse [histogram [read_codes $path]]]
+    print $result
+    return $result
+}
+
+# Write each code's hits and DNL, and the INL of the transition into it
+proc linearity::write_table {path record result} {
+    variable codes
+    set hits [histogram $record]
+    set dnl [dict get $result dnl]
+    set inl [dict get $result inl]
+    set handle [open $path w]
+    puts $handle "# code hits dnl_lsb inl_lsb, INL end-point, written by scripts/linearity.tcl"
+    for {set code 0} {$code < $codes} {incr code} {
+        set step [expr {$code >= 1 && $code < $codes - 1 ? [format %.4f [lindex $dnl $code-1]] : "-"}]
+        set edge [expr {$code >= 1 ? [format %.4f [lindex $inl $code-1]] : "-"}]
+        puts $handle "$code [lindex $hits $code] $step $edge"
+    }
+    close $handle
+}
+
+# Convert a slow ramp on the model in fast mode and report its linearity
+proc linearity::run_model {parameters folder vdd vref {seed 1}} {
+    set root [file normalize [file join [file dirname [info script]] ..]]
+    set compiled [file join $folder punch_sar_model.vvp]
+    set codes_path [file join $folder ramp_codes.txt]
+    set inputs_path [file join $folder ramp_inputs.txt]
+    puts "linearity: compiling the logic and the model"
+    exec iverilog -g2012 -o $compiled [file join $root rtl sar_logic.sv] \
+        [file join $root model punch_sar_model.sv] [file join $root model punch_sar_tb.sv] 2>@1
+
+    # About 45 hits a code, with the ramp 6 % of VREF past each end to clear the comparator noise
+    puts "linearity: converting 12288 samples of a ramp from -1.06 VREF to +1.06 VREF"
+    exec vvp -n $compiled +parameters=$parameters +seed=$seed +vdd=$vdd +vref=$vref +cm_pos=0.5 \
+        +ramp +overrange=0.06 +samples=12288 +settle=2 +codes=$codes_path +inputs=$inputs_path \
+        >@stdout 2>@1
+
+    set record [read_codes $codes_path]
+    set result [analyse [histogram $record]]
+    print $result
+    write_table [file join $folder ramp_linearity.txt] $record $result
+    return $result
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[lindex $argv 0] eq "model"} {
+        if {[llength $argv] < 5 || [llength $argv] > 6} {
+            puts stderr "usage: tclsh scripts/linearity.tcl model PARAMETERS FOLDER VDD VREF \[SEED\]"
+            exit 2
+        }
+        if {[catch {linearity::run_model {*}[lrange $argv 1 end]} message]} {
+            puts stderr $message
+            exit 1
+        }
+        exit 0
+    }
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh scripts/linearity.tcl CODES"
+        exit 2
+    }
+    if {[catch {linearity::report [lindex $argv 0]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
