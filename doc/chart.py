@@ -7,22 +7,32 @@ import klayout.lay as lay
 
 WIDTH, HEIGHT = 1000.0, 600.0
 TEXT_SIZE = 22
+GAP = 110.0
 
 
 class Chart:
-    """One chart: x and y ranges map onto a WIDTH by HEIGHT frame, one layer a colour."""
+    """One chart: x and y ranges map onto a WIDTH by height frame, one layer a colour.
+    A chart made under another joins its picture, below it."""
 
-    def __init__(self, x_range, y_range):
+    def __init__(self, x_range, y_range, height=HEIGHT, under=None):
         self.x0, self.x1 = x_range
         self.y0, self.y1 = y_range
-        self.layout = db.Layout()
-        self.layout.dbu = 0.01
-        self.top = self.layout.create_cell("chart")
-        self.colours = {}
+        self.height = height
+        if under is None:
+            self.layout = db.Layout()
+            self.layout.dbu = 0.01
+            self.top = self.layout.create_cell("chart")
+            self.colours = {}
+            self.charts = []
+            self.bottom = 0.0
+        else:
+            self.layout, self.top, self.colours, self.charts = under.layout, under.top, under.colours, under.charts
+            self.bottom = under.bottom - GAP - height
+        self.charts.append(self)
         self.frame = self.layer(0x000000)
         self.grid = self.layer(0xbbbbbb)
-        self.top.shapes(self.frame).insert(
-            db.DPath([db.DPoint(0, HEIGHT), db.DPoint(0, 0), db.DPoint(WIDTH, 0)], 2))
+        self.top.shapes(self.frame).insert(db.DPath(
+            [db.DPoint(0, self.bottom + height), db.DPoint(0, self.bottom), db.DPoint(WIDTH, self.bottom)], 2))
 
     # One layer for each colour
     def layer(self, colour):
@@ -36,8 +46,8 @@ class Chart:
     # Data coordinates to drawing units, clipped to the frame
     def place(self, x, y):
         px = (x - self.x0) / (self.x1 - self.x0) * WIDTH
-        py = (y - self.y0) / (self.y1 - self.y0) * HEIGHT
-        return db.DPoint(min(max(px, 0.0), WIDTH), min(max(py, 0.0), HEIGHT))
+        py = (y - self.y0) / (self.y1 - self.y0) * self.height
+        return db.DPoint(min(max(px, 0.0), WIDTH), self.bottom + min(max(py, 0.0), self.height))
 
     def label(self, words, x, y, colour=0x000000):
         text = db.DText(words, db.DTrans(db.DVector(x, y)))
@@ -54,7 +64,7 @@ class Chart:
     # Labels under the x axis at data positions
     def x_labels(self, pairs):
         for value, words in pairs:
-            self.label(words, self.place(value, self.y0).x - 10 * len(words) / 2, -40)
+            self.label(words, self.place(value, self.y0).x - 10 * len(words) / 2, self.bottom - 40)
 
     def line(self, points, colour, width=3.0):
         self.top.shapes(self.layer(colour)).insert(
@@ -69,9 +79,10 @@ class Chart:
 
     def legend(self, entries):
         for index, (words, colour) in enumerate(entries):
-            self.label(words, WIDTH + 20, HEIGHT - 40 - 40 * index, colour)
+            self.label(words, WIDTH + 20, self.bottom + self.height - 40 - 40 * index, colour)
 
-    def save(self, png, pixels=(1000, 520)):
+    # The whole picture, every chart of a stack, 1000 pixels wide
+    def save(self, png):
         view = lay.LayoutView()
         view.set_config("background-color", "#ffffff")
         view.set_config("grid-visible", "false")
@@ -90,6 +101,7 @@ class Chart:
             node.frame_color = colour
             node.dither_pattern = 0
         view.max_hier()
-        view.zoom_box(db.DBox(-150, -70, WIDTH + 270, HEIGHT + 20))
-        view.save_image(png, *pixels)
+        box = db.DBox(-150, self.charts[-1].bottom - 70, WIDTH + 270, self.charts[0].height + 20)
+        view.zoom_box(box)
+        view.save_image(png, 1000, round(520 * box.height() / (HEIGHT + 90)))
         print(f"wrote {png} ({os.path.getsize(png)} bytes)")

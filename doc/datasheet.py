@@ -1,11 +1,16 @@
-# Write doc/datasheet.md and its power chart from one sign-off run's values
+# Write doc/datasheet.md and its charts from one sign-off run's values
 #
-# Usage: datasheet.py SPEC_FOLDER RUN_NAME
-# SPEC_FOLDER holds values.csv of a `signoff run` of signoff/punch_sar.toml, RUN_NAME says which
-# run it was. The rows' limits and words come from the configuration and its locked include.
+# Usage: datasheet.py SPEC_FOLDER RUN_NAME [OUTPUT_FOLDER]
+# SPEC_FOLDER holds values.csv and the sndr/typical run folder of a `signoff run` of
+# signoff/punch_sar.toml, RUN_NAME says which run it was. The rows' limits and words come from the
+# configuration and its locked include. OUTPUT_FOLDER defaults to doc/.
 
 import csv
+import math
 import os
+import re
+import shutil
+import subprocess
 import sys
 import tomllib
 
@@ -15,6 +20,9 @@ sys.path.insert(0, HERE)
 from chart import Chart  # noqa: E402
 
 CORNERS = ["typical", "slow", "fast"]
+WORK = os.path.join(ROOT, "build", "datasheet")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+CONDITIONS = re.compile(r"^# VDD ([0-9.]+) V, VREF ([0-9.]+) V,")
 
 # Each row's section, with the mode a shared bench must be read at
 SECTIONS = {
@@ -143,10 +151,198 @@ def power_chart(values, png):
     chart.save(png)
 
 
-def main(folder, run):
+# The sndr bench's run folder at the typical corner, failing on a missing file
+def sndr_run(folder):
+    run = os.path.abspath(os.path.join(folder, "sndr", "typical"))
+    for name in ("model.params", "sndr_codes.txt"):
+        if not os.path.isfile(os.path.join(run, name)):
+            sys.exit(f"no {name} in {run}: the model curves need the sndr bench's run at the typical corner")
+    return run
+
+
+# Run one of the project's Tcl scripts and return the figures it prints
+def tcl(*words):
+    print("tclsh " + " ".join(words))
+    done = subprocess.run(["tclsh", *words], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        sys.exit(f"tclsh {' '.join(words)} failed:\n{done.stdout}{done.stderr}")
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def figure(figures, name, script):
+    if name not in figures:
+        sys.exit(f"{script} printed no {name}")
+    return figures[name]
+
+
+# VDD and VREF that the parameters were characterised at, from their header
+def conditions(parameters):
+    with open(parameters) as stream:
+        for line in stream:
+            match = CONDITIONS.match(line)
+            if match:
+                return match.group(1), match.group(2)
+    sys.exit(f"{parameters} names no VDD and VREF in its header")
+
+
+# Rows of a table of words, comment lines left out, failing on a row of the wrong width
+def read_rows_of(path, columns):
+    rows = []
+    with open(path) as stream:
+        for number, line in enumerate(stream, 1):
+            if line.startswith("#") or not line.strip():
+                continue
+            words = line.split()
+            if len(words) != columns:
+                sys.exit(f"{path}: line {number} has {len(words)} columns, expected {columns}")
+            rows.append(words)
+    if not rows:
+        sys.exit(f"{path} holds no rows")
+    return rows
+
+
+def to_number(path, word):
+    try:
+        return float(word)
+    except ValueError:
+        sys.exit(f"{path}: '{word}' is not a number")
+
+
+# The ramp record of the run, or a ramp run on the run's model parameters when it has none
+def model_ramp(run, vdd, vref):
+    codes, inputs = (os.path.join(run, name) for name in ("ramp_codes.txt", "ramp_inputs.txt"))
+    if os.path.isfile(codes) and os.path.isfile(inputs):
+        print(f"using the ramp record in {run}")
+        return codes, inputs, "as the run recorded it"
+    if os.path.exists(codes) or os.path.exists(inputs):
+        sys.exit(f"{run} holds only one of ramp_codes.txt and ramp_inputs.txt")
+    folder = os.path.join(WORK, "ramp")
+    shutil.rmtree(folder, ignore_errors=True)
+    os.makedirs(folder)
+    tcl("scripts/linearity.tcl", "model", os.path.join(run, "model.params"), folder, vdd, vref)
+    return (os.path.join(folder, "ramp_codes.txt"), os.path.join(folder, "ramp_inputs.txt"),
+            "converted by doc/datasheet.py on the run's model.params with seed 1")
+
+
+# Code against input, with DNL and INL against code below, from a linearity table
+def transfer_chart(path, vref, png):
+    rows = read_rows_of(path, 5)
+    if [int(row[0]) for row in rows] != list(range(256)):
+        sys.exit(f"{path} does not list codes 0 to 255 in order")
+    levels = [(int(row[0]), to_number(path, row[4]) * 1000.0) for row in rows[1:]]
+    dnl = [(int(row[0]), to_number(path, row[2])) for row in rows[1:-1]]
+    inl = [(int(row[0]), to_number(path, row[3])) for row in rows[1:]]
+
+    # Staircase through the transitions, the ideal one grey underneath
+    span = 1.1 * vref * 1000.0
+    lsb = 2.0 * vref * 1000.0 / 256
+    transfer = Chart((-span, span), (0.0, 256.0), height=500)
+    transfer.y_grid([64, 128, 192, 255], "")
+
+    def staircase(edges):
+        points = [(-span, 0)]
+        for code, level in edges:
+            points += [(level, code - 1), (level, code)]
+        return points + [(span, 255)]
+
+    transfer.line(staircase([(code, (code - 128) * lsb) for code in range(1, 256)]), 0xbbbbbb, 8)
+    transfer.line(staircase(levels), 0x1f77b4, 2)
+    transfer.x_labels([(-vref * 1000.0, "-VREF"), (-0.5 * vref * 1000.0, "input"), (0.0, "0"),
+                       (vref * 1000.0, "+VREF")])
+    transfer.legend([("model", 0x1f77b4), ("ideal", 0x888888)])
+
+    # DNL and INL, each on a scale of at least 1 LSB either side
+    above = transfer
+    for name, points in (("DNL", dnl), ("INL", inl)):
+        top = max(1.0, math.ceil(2.0 * max(abs(value) for _, value in points)) / 2.0)
+        chart = Chart((0.0, 256.0), (-top, top), height=260, under=above)
+        chart.y_grid([-top, 0.0, top], "LSB")
+        chart.line(points, 0x1f77b4, 2)
+        chart.x_labels([(0, "0"), (64, "64"), (96, "code"), (128, "128"), (192, "192"), (255, "255")])
+        chart.legend([(name, 0x1f77b4)])
+        above = chart
+    transfer.save(png)
+
+
+# dBFS against frequency as a share of the conversion rate, from a spectrum file
+def spectrum_chart(path, signal_bin, png):
+    rows = read_rows_of(path, 2)
+    if [int(row[0]) for row in rows] != list(range(1, len(rows) + 1)):
+        sys.exit(f"{path} does not list bins 1 to N/2 in order")
+    count = 2 * len(rows)
+    points = [(int(row[0]) / count, to_number(path, row[1])) for row in rows]
+    chart = Chart((0.0, 0.5), (-120.0, 0.0))
+    chart.y_grid([-100, -80, -60, -40, -20], "dBFS")
+    chart.x_labels([(0.0, "0"), (0.1, "0.1 fs"), (0.2, "0.2 fs"), (0.3, "0.3 fs"), (0.4, "0.4 fs"), (0.5, "0.5 fs")])
+    chart.line(points, 0x1f77b4, 1.5)
+    chart.legend([("model", 0x1f77b4)])
+    chart.save(png)
+    return count, points[signal_bin - 1][1]
+
+
+# The model's transfer curve and spectrum from the run's sndr folder, and the words about them
+def model_curves(run_folder, run, output):
+    parameters = os.path.join(run_folder, "model.params")
+    vdd, vref = conditions(parameters)
+
+    # Ramp linearity
+    codes, inputs, source = model_ramp(run_folder, vdd, vref)
+    os.makedirs(WORK, exist_ok=True)
+    table = os.path.join(WORK, "ramp_linearity.txt")
+    script = "scripts/linearity.tcl"
+    ramp = tcl(script, codes, table, inputs)
+    names = ("dnl_min", "dnl_max", "dnl_worst", "inl_min", "inl_max", "inl_worst", "hits_per_code", "missing_codes")
+    dnl_min, dnl_max, dnl_worst, inl_min, inl_max, inl_worst, hits, missing = (
+        figure(ramp, name, script) for name in names)
+    transfer_chart(table, float(vref), os.path.join(output, "model_transfer.png"))
+    samples = len(read_rows_of(codes, 1))
+
+    # Spectrum of the sndr bench's codes
+    sine = os.path.join(run_folder, "sndr_codes.txt")
+    spectrum = os.path.join(WORK, "sndr_spectrum.txt")
+    script = "scripts/sndr.tcl"
+    tcl(script, "spectrum", sine, spectrum)
+    sndr = tcl(script, sine)
+    signal_bin = int(figure(sndr, "signal_bin", script))
+    count, level = spectrum_chart(spectrum, signal_bin, os.path.join(output, "model_spectrum.png"))
+    print(f"ramp: DNL {dnl_min:+.2f} to {dnl_max:+.2f} LSB, INL {inl_min:+.2f} to {inl_max:+.2f} LSB;"
+          f" sine: {level:.2f} dBFS in bin {signal_bin} of {count}")
+
+    return [
+        "![Model transfer curve, DNL and INL](model_transfer.png)",
+        "",
+        "![Model output spectrum](model_spectrum.png)",
+        "",
+        f"These two charts come from the real-number model (M) in fast mode at the typical corner ({vdd} V,"
+        f" VREF {vref} V), with the parameters that the sndr bench of {run} characterised and with its"
+        " comparator noise estimate. The transfer curve, DNL and INL come from a code histogram of a slow"
+        f" ramp of {samples} conversions, {source}, with {hits:.1f} hits a code on average. The transfer"
+        " curve places each transition where the count of lower codes puts it on the ramp. DNL lies between"
+        f" {dnl_min:+.2f} and {dnl_max:+.2f} LSB (worst {dnl_worst:+.2f} LSB) and end-point INL between"
+        f" {inl_min:+.2f} and {inl_max:+.2f} LSB (worst {inl_worst:+.2f} LSB), with"
+        + (" no missing code." if missing == 0 else f" {missing} missing codes."),
+        "",
+        f"The spectrum is that of the same bench's {count} codes of the near-Nyquist sine, against frequency as a"
+        f" share of the conversion rate fs. The tone lies in bin"
+        f" {signal_bin} ({signal_bin / count:.4f} fs) at {level:.2f} dBFS, where 0 dBFS is a sine of +-VREF,"
+        f" and the record gives an SNDR of {figure(sndr, 'sndr_db', script):.1f} dB and an SFDR of"
+        f" {figure(sndr, 'sfdr_db', script):.1f} dB.",
+        "",
+    ]
+
+
+def main(folder, run, output):
     rows = read_rows()
     values = read_values(folder)
-    power_chart(values, os.path.join(HERE, "power_by_block.png"))
+    run_folder = sndr_run(folder)
+    os.makedirs(output, exist_ok=True)
+    power_chart(values, os.path.join(output, "power_by_block.png"))
+    model_words = model_curves(run_folder, run, output)
     parts = [
         "# punch-sar datasheet",
         "",
@@ -182,16 +378,14 @@ def main(folder, run):
         "Analog power, VREF included, split into the well bias with its bipolars' collector current and the"
         " rest, in fast mode at each corner and in low-power mode at typical (S with E).",
         "",
-        "The model's transfer curve with DNL and INL from a code histogram, and its output spectrum, are not"
-        " drawn yet.",
-        "",
-    ]
-    with open(os.path.join(HERE, "datasheet.md"), "w") as stream:
+    ] + model_words
+    path = os.path.join(output, "datasheet.md")
+    with open(path, "w") as stream:
         stream.write("\n".join(parts))
-    print(f"wrote {os.path.join(HERE, 'datasheet.md')}")
+    print(f"wrote {path}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: datasheet.py SPEC_FOLDER RUN_NAME")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: datasheet.py SPEC_FOLDER RUN_NAME [OUTPUT_FOLDER]")
+    main(sys.argv[1], sys.argv[2], os.path.abspath(sys.argv[3]) if len(sys.argv) == 4 else HERE)

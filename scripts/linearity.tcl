@@ -2,6 +2,7 @@
 
 namespace eval linearity {
     variable codes 256
+    variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 
 # Read one code a line, every line a code from 0 to 255
@@ -31,6 +32,34 @@ proc linearity::read_codes {path} {
         error "linearity: $path holds no codes"
     }
     return $record
+}
+
+# Read the sampled differential input of each code, one a line, in volts
+proc linearity::read_inputs {path} {
+    if {![file readable $path]} {
+        error "linearity: cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set inputs {}
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        # Take plain decimals only, because Tcl would also read nan and inf
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $line]} {
+            error "linearity: line $number of $path is not a number: '$line'"
+        }
+        lappend inputs $line
+    }
+    if {[llength $inputs] == 0} {
+        error "linearity: $path holds no inputs"
+    }
+    return $inputs
 }
 
 # Hits of each code, code 0 first
@@ -98,45 +127,103 @@ proc linearity::analyse {hits} {
         }
         dict set result ${name}_max $high
         dict set result ${name}_min $low
+        dict set result ${name}_worst [expr {abs($low) > abs($high) ? $low : $high}]
     }
     return $result
+}
+
+# Input level of transitions 1 to 255 from a rising ramp, by code density: transition k lies
+# between the samples that the count of codes below k separates
+proc linearity::transitions {record inputs} {
+    variable codes
+    if {[llength $inputs] != [llength $record]} {
+        error "linearity: [llength $inputs] inputs for [llength $record] codes"
+    }
+    set previous [lindex $inputs 0]
+    foreach input $inputs {
+        if {$input < $previous} {
+            error "linearity: the inputs fall from $previous to $input, not a rising ramp"
+        }
+        set previous $input
+    }
+    set hits [histogram $record]
+    set below 0
+    set levels {}
+    for {set code 1} {$code < $codes} {incr code} {
+        incr below [lindex $hits $code-1]
+        if {$below == 0 || $below == [llength $record]} {
+            error "linearity: transition $code lies outside the ramp"
+        }
+        lappend levels [expr {([lindex $inputs $below-1] + [lindex $inputs $below]) / 2.0}]
+    }
+    return $levels
 }
 
 # Print the figures of an analysis
 proc linearity::print {result} {
     puts [format "hits_per_code = %.1f" [dict get $result hits_per_code]]
-    foreach name {dnl_max dnl_min inl_max inl_min} {
+    foreach name {dnl_max dnl_min dnl_worst inl_max inl_min inl_worst} {
         puts [format "%s = %.3f" $name [dict get $result $name]]
     }
     puts [format "missing_codes = %d" [dict get $result missing_codes]]
 }
 
-# Print the figures of a code file
-proc linearity::report {path} {
-    set result [analyse [histogram [read_codes $path]]]
-    print $result
-    return $result
-}
-
-# Write each code's hits and DNL, and the INL of the transition into it
-proc linearity::write_table {path record result} {
+# Write each code's hits and DNL, the INL of the transition into it and, given the ramp's inputs,
+# that transition's level
+proc linearity::write_table {path record result {inputs {}}} {
     variable codes
     set hits [histogram $record]
     set dnl [dict get $result dnl]
     set inl [dict get $result inl]
+    set header "# code hits dnl_lsb inl_lsb"
+    if {[llength $inputs] > 0} {
+        set levels [transitions $record $inputs]
+        append header " transition_v"
+    }
     set handle [open $path w]
-    puts $handle "# code hits dnl_lsb inl_lsb, INL end-point, written by scripts/linearity.tcl"
+    puts $handle "$header, INL end-point, written by scripts/linearity.tcl"
     for {set code 0} {$code < $codes} {incr code} {
-        set step [expr {$code >= 1 && $code < $codes - 1 ? [format %.4f [lindex $dnl $code-1]] : "-"}]
-        set edge [expr {$code >= 1 ? [format %.4f [lindex $inl $code-1]] : "-"}]
-        puts $handle "$code [lindex $hits $code] $step $edge"
+        set line "$code [lindex $hits $code]"
+
+        # Code 0 has no transition into it, and the end codes have no width
+        if {$code >= 1 && $code < $codes - 1} {
+            append line [format " %.4f" [lindex $dnl $code-1]]
+        } else {
+            append line " -"
+        }
+        if {$code >= 1} {
+            append line [format " %.4f" [lindex $inl $code-1]]
+        } else {
+            append line " -"
+        }
+        if {[llength $inputs] > 0} {
+            if {$code >= 1} {
+                append line [format " %.7f" [lindex $levels $code-1]]
+            } else {
+                append line " -"
+            }
+        }
+        puts $handle $line
     }
     close $handle
 }
 
+# Analyse a code file, print its figures and write its table
+proc linearity::write_report {codes_path output {inputs_path {}}} {
+    set record [read_codes $codes_path]
+    set inputs {}
+    if {$inputs_path ne ""} {
+        set inputs [read_inputs $inputs_path]
+    }
+    set result [analyse [histogram $record]]
+    write_table $output $record $result $inputs
+    print $result
+    return $result
+}
+
 # Convert a slow ramp on the model in fast mode and report its linearity
 proc linearity::run_model {parameters folder vdd vref {seed 1}} {
-    set root [file normalize [file join [file dirname [info script]] ..]]
+    variable root
     set compiled [file join $folder punch_sar_model.vvp]
     set codes_path [file join $folder ramp_codes.txt]
     set inputs_path [file join $folder ramp_inputs.txt]
@@ -150,10 +237,10 @@ proc linearity::run_model {parameters folder vdd vref {seed 1}} {
         +ramp +overrange=0.06 +samples=12288 +settle=2 +codes=$codes_path +inputs=$inputs_path \
         >@stdout 2>@1
 
-    set record [read_codes $codes_path]
-    set result [analyse [histogram $record]]
-    print $result
-    write_table [file join $folder ramp_linearity.txt] $record $result
+    set result [write_report $codes_path [file join $folder ramp_linearity.txt] $inputs_path]
+    if {[dict get $result hits_per_code] < 16} {
+        error [format "linearity: %.1f hits a code, fewer than 16" [dict get $result hits_per_code]]
+    }
     return $result
 }
 
@@ -169,12 +256,14 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         exit 0
     }
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh scripts/linearity.tcl CODES"
+    if {[llength $argv] < 2 || [llength $argv] > 3} {
+        puts stderr "usage: tclsh scripts/linearity.tcl CODES OUTPUT \[INPUTS\]"
+        puts stderr "       tclsh scripts/linearity.tcl model PARAMETERS FOLDER VDD VREF \[SEED\]"
         exit 2
     }
-    if {[catch {linearity::report [lindex $argv 0]} message]} {
+    if {[catch {linearity::write_report {*}$argv} message]} {
         puts stderr $message
         exit 1
     }
+    puts "linearity: wrote [lindex $argv 1]"
 }

@@ -1,6 +1,9 @@
 # Spectrum figures of a coherent sine record
 
-namespace eval sndr {}
+namespace eval sndr {
+    # The project folder, found when the script is loaded, wherever it is called from
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
 
 # Read one code or sample a line, every line a number
 proc sndr::read_samples {path} {
@@ -153,7 +156,7 @@ proc sndr::write_spectrum {samples path {full_scale 128.0}} {
 
 # Convert the coherent sine on the model in fast mode and report its spectrum
 proc sndr::run_model {parameters folder vdd vref {seed 1}} {
-    set root [file normalize [file join [file dirname [info script]] ..]]
+    variable root
     set compiled [file join $folder punch_sar_model.vvp]
     set codes [file join $folder sndr_codes.txt]
     puts "sndr: compiling the logic and the model"

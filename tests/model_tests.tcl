@@ -68,3 +68,50 @@ expect "circuit codes in order" [model_dc::circuit_codes [model_dc_test_conversi
 expect_error "a sampled input 1 LSB off the list fails" {model_dc::circuit_codes [model_dc_test_conversions {0 64 -63 38.5 -89.5} {128 192 65 166 38}] 0.00390625} "*sampled -63.000 LSB where the list gives -64.000 LSB*"
 expect_error "inputs in the wrong order fail" {model_dc::circuit_codes [model_dc_test_conversions {0 -64 64 38.5 -89.5} {128 64 192 166 38}] 0.00390625} "*sampled -64.000 LSB where the list gives +64.000 LSB*"
 expect_error "four conversions fail" {model_dc::circuit_codes [model_dc_test_conversions {0 64 -64 38.5} {128 192 64 166}] 0.00390625} "*finished 4 conversions, not 5*"
+
+# Write a record's spectrum in the test folder and read it back as bin and dBFS pairs
+proc model_test_spectrum {record args} {
+    global root
+    set folder [file join $root build tests spectrum]
+    file mkdir $folder
+    set path [file join $folder spectrum.txt]
+    file delete $path
+    sndr::write_spectrum $record $path {*}$args
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    set pairs {}
+    foreach line [lrange $lines 1 end] {
+        if {[scan $line "%d %f" bin level] != 2} {
+            error "spectrum line '$line' is not a bin and a level"
+        }
+        dict set pairs $bin $level
+    }
+    return $pairs
+}
+
+puts "== spectrum file"
+set full [model_test_spectrum [model_test_record 4096 2039 128.0 0.0]]
+expect "one line for each bin up to N/2" [dict size $full] 2048
+expect "first bin is 1" [lindex [dict keys $full] 0] 1
+expect "last bin is N/2" [lindex [dict keys $full] end] 2048
+expect "full-scale sine at 0 dBFS" [dict get $full 2039] 0.0 0.01
+expect "bin away from a clean tone is empty" [expr {[dict get $full 1000] < -150}] 1
+set half [model_test_spectrum [model_test_record 4096 2039 64.0 0.0]]
+expect "half-amplitude sine at -6.02 dBFS" [dict get $half 2039] -6.02 0.01
+expect "half amplitude against a full scale of 64" [dict get [model_test_spectrum [model_test_record 4096 2039 64.0 0.0] 64.0] 2039] 0.0 0.01
+set low [model_test_spectrum [model_test_record 4096 5 128.0 0.0]]
+expect "low tone in its own bin" [dict get $low 5] 0.0 0.01
+expect "low tone not mirrored" [expr {[dict get $low 2043] < -150}] 1
+set spurred [model_test_spectrum [model_test_record 4096 1001 100.0 0.0 1500 1.0]]
+expect "tone of peak 100 at -2.14 dBFS" [dict get $spurred 1001] [expr {20.0 * log10(100.0 / 128)}] 0.01
+expect "spur of peak 1 at -42.14 dBFS" [dict get $spurred 1500] [expr {20.0 * log10(1.0 / 128)}] 0.01
+expect_error "spectrum of a garbled record fails" {model_test_spectrum [lreplace [model_test_record 64 5 100.0 0.0] 3 3 x]} "*non-numeric*"
+expect_error "spectrum of 3000 samples fails" {model_test_spectrum [model_test_record 3000 5 100.0 0.0]} "*not a power of 2*"
+set spectrum_path [file join $root build tests spectrum command.txt]
+file delete $spectrum_path
+set status [catch {exec tclsh [file join $root scripts sndr.tcl] spectrum [file join $cases model_codes_garbled.txt] $spectrum_path 2>@1} output]
+expect "spectrum command with a garbled file fails" $status 1
+expect "spectrum command with a garbled file writes nothing" [file exists $spectrum_path] 0
+set status [catch {exec tclsh [file join $root scripts sndr.tcl] spectrum [file join $cases model_no_such_file.txt] $spectrum_path 2>@1} output]
+expect "spectrum command with a missing file fails" $status 1

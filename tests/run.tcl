@@ -400,6 +400,9 @@ source [file join $root tests comparator_tests.tcl]
 source [file join $root tests powerup_tests.tcl]
 source [file join $root tests model_tests.tcl]
 
+# Ramp linearity measurements
+source [file join $root tests linearity_tests.tcl]
+
 puts "== SAR logic testbench"
 set logic_status [catch {exec tclsh [file join $root tests logic run.tcl] 2>@1} logic_output]
 foreach line [split $logic_output "\n"] {
