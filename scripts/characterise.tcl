@@ -91,26 +91,41 @@ proc characterise::pick {values name} {
 }
 
 # Count the units on each plate of one DAC copy in the netlist being simulated
+# A unit is counted on the bottom-plate pin it connects to, whatever its name. A plate may hold no
+# unit, but every unit must have the same size, because the model scales all of them by one
+# capacitance.
 proc characterise::units {} {
     set path [environment SIGNOFF_NETLIST]
     set handle [open $path r]
     set text [read $handle]
     close $handle
-    set counts [dict create]
+    set counts [dict create 7 0 6 0 5 0 4 0 3 0 2 0 1 0 0 0 D 0]
+    set found 0
     set inside 0
+    set size {}
     foreach line [split $text "\n"] {
         if {[regexp -nocase {^\.subckt\s+sar_cdac\s} $line]} {
             set inside 1
+            incr found
         } elseif {[regexp -nocase {^\.ends} $line]} {
             set inside 0
-        } elseif {$inside && [regexp -nocase {^XC([0-7D])_\d+ TOP (\S+) sky130_fd_pr__cap_mim_m3_1} $line -> plate]} {
+        } elseif {$inside && [regexp -nocase {^X\S+\s+TOP\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$} $line -> node rest]} {
+            if {![regexp -nocase {^B([0-7D])$} $node -> plate]} {
+                error "characterise: a unit of sar_cdac in $path connects to $node, which is no plate"
+            }
+            if {$size eq ""} {
+                set size [string trim $rest]
+            } elseif {[string trim $rest] ne $size} {
+                error "characterise: units of sar_cdac in $path differ in size ('$size', '[string trim $rest]')"
+            }
             dict incr counts [string toupper $plate]
         }
     }
-    foreach plate {7 6 5 4 3 2 1 0 D} {
-        if {![dict exists $counts $plate]} {
-            error "characterise: no units on plate $plate of sar_cdac in $path"
-        }
+    if {$found != 1} {
+        error "characterise: $path holds $found sar_cdac subcircuits, expected one"
+    }
+    if {$size eq ""} {
+        error "characterise: no units in sar_cdac in $path"
     }
     return $counts
 }

@@ -115,3 +115,30 @@ expect "spectrum command with a garbled file fails" $status 1
 expect "spectrum command with a garbled file writes nothing" [file exists $spectrum_path] 0
 set status [catch {exec tclsh [file join $root scripts sndr.tcl] spectrum [file join $cases model_no_such_file.txt] $spectrum_path 2>@1} output]
 expect "spectrum command with a missing file fails" $status 1
+
+puts "== unit count of the DAC copy"
+source [file join $root scripts characterise.tcl]
+proc model_test_units {path} {
+    set saved [expr {[info exists ::env(SIGNOFF_NETLIST)] ? $::env(SIGNOFF_NETLIST) : ""}]
+    set ::env(SIGNOFF_NETLIST) $path
+    set failed [catch {characterise::units} result]
+    set ::env(SIGNOFF_NETLIST) $saved
+    if {$failed} {
+        error $result
+    }
+    return $result
+}
+set counts [model_test_units [file join $root spice sar_cdac.spice]]
+expect "the project's copy has 128 units on bit 7" [dict get $counts 7] 128
+expect "the project's copy has 1 unit on bit 0" [dict get $counts 0] 1
+expect "the project's copy has 1 dummy" [dict get $counts D] 1
+set small [model_test_units [file join $cases cdac_units_small.spice]]
+expect "units are counted by the plate they connect to (bit 7)" [dict get $small 7] 3
+expect "units are counted by the plate they connect to (bit 6)" [dict get $small 6] 1
+expect "a plate without units counts 0" [dict get $small 0] 0
+expect "units outside sar_cdac are not counted" [dict get $small 5] 1
+expect_error "a unit on a net that is no plate fails" {model_test_units [file join $cases cdac_units_stray.spice]} "*SPINE*no plate*"
+expect_error "units of two sizes fail" {model_test_units [file join $cases cdac_units_sizes.spice]} "*differ in size*"
+expect_error "a copy without units fails" {model_test_units [file join $cases cdac_units_none.spice]} "*no units*"
+expect_error "a netlist without sar_cdac fails" {model_test_units [file join $cases ramp_codes.txt]} "*0 sar_cdac*"
+expect_error "a missing netlist fails" {model_test_units [file join $cases no_such_netlist.spice]} "*no_such_netlist*"
