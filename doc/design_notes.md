@@ -137,6 +137,10 @@ The dc conversions' slowest decisions were 137 ns (ss, 1.0 V, 0 C), 107 ns (sf, 
 
 **The model's comparator noise from .noise is large, and probably overstated.** ngspice's devices are silent in transient, so the model takes each stage's input-referred noise from a .noise run (benches/model_noise.sp). With CLKC high and equal inputs the DC solution had VALID set and the self-stop precharging both stages, so the first attempt found nothing to linearise. The deck now holds the stage's own EVAL nets at their evaluating levels through 1 ohm and starts the pair at VDD/2 by .nodeset, so Newton stays on the balance point, and integrates the input-referred density from 1 kHz to 1/(2 t) with t the stage's delay at 4 mV. Runs of the sndr bench gave 8.6 mV rms for the NOR3 x4 stage at typical (to 18.3 MHz), 5.1 mV at the slow corner and 3.3 mV at the fast corner, and the model's SNDR fell from 49.6 to 33.7 dB at typical (37.6 dB slow, 40.5 dB fast). At the balance point the pair's gain from the input is only 0.04 to 0.09 and the eight cross-coupled nfets carry about 87% of the noise power, while in a real decision those devices are off for most of the time the input builds up, so a flat density over that band likely overstates the noise. No transient-noise check of the comparator was run, so sndr_fast stays open. The logic bench runs the model without noise (+noiseless), because it checks the logic's codes within 2 LSB.
 
+**The zero input of model_dc sits on a transition.** The differential ADC's threshold between codes 127 and 128 is at 0 V, so the circuit's tiny systematic offset sets which of the two it gives, and the model, whose offsets are zero without mismatch, gave 127 where the circuit gave 128 at typical and fast. Runs of the model_dc bench (signoff sim, one corner each) gave 1 LSB at typical, 0 at slow and 1 at fast; the four other inputs agreed at every corner. They took 6.7, 5.1 and 5.7 CPU-minutes, nearly all of it the whole-circuit run.
+
+**The unit count read the units' names.** The first characterisation counted XC<bit>_ names in sar_cdac, so a unit named for one bit but wired to another plate would have kept the model right while the circuit changed. It now counts each unit on the pin its bottom plate connects to, fails on a unit wired to a net that is no plate or drawn at another size, and accepts an empty plate.
+
 ## Logic and co-simulation
 
 **A 46-bit output vector lost its upper bits.** Icarus co-simulation passes at most 32 bits through one port, so the wrapper splits the outputs into a 14-bit control vector and a 32-bit reference vector.
