@@ -139,7 +139,7 @@ The dc conversions' slowest decisions were 137 ns (ss, 1.0 V, 0 C), 107 ns (sf, 
 
 **The zero input of model_dc sits on a transition.** The differential ADC's threshold between codes 127 and 128 is at 0 V, so the circuit's tiny systematic offset sets which of the two it gives, and the model, whose offsets are zero without mismatch, gave 127 where the circuit gave 128 at typical and fast. Runs of the model_dc bench (signoff sim, one corner each) gave 1 LSB at typical, 0 at slow and 1 at fast; the four other inputs agreed at every corner. They took 6.7, 5.1 and 5.7 CPU-minutes, nearly all of it the whole-circuit run.
 
-**The unit count read the units' names.** The first characterisation counted XC<bit>_ names in sar_cdac, so a unit named for one bit but wired to another plate would have kept the model right while the circuit changed. It now counts each unit on the pin its bottom plate connects to, fails on a unit wired to a net that is no plate or drawn at another size, and accepts an empty plate.
+**The unit count read the units' names.** The first characterisation counted XC<bit>_ names in sar_cdac, so a unit named for one bit but wired to another plate would have left the model unchanged while the circuit changed. It now counts each unit on the pin its bottom plate connects to, fails on a unit wired to a net that is no plate or drawn at another size, and accepts an empty plate.
 
 ## Logic and co-simulation
 
