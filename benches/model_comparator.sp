@@ -72,7 +72,7 @@ xwell_bias pwell_bias nwell_bias vdd 0 sar_well_bias
 xwells pwell_bias nwell_bias vdd 0 sar_well_parasitics
 
 .tran 1n {stop} 0 10n
-.csparam half={vdd / 2} window={window}
+.csparam stage={stage} fast={fast} half={vdd / 2} quarter={vdd / 4} supply={vdd} window={window}
 .csparam clock1={clock1} clock2={clock2} clock3={clock3}
 
 .control
@@ -80,7 +80,30 @@ option klu
 run
 rusage time
 
+* The timed stage's evaluation clock and how far its pair has moved from precharge, both rising
+* The NOR3 stage evaluates on EVAL_N falling and its outputs rise from VSS; the NAND3 stage
+* evaluates on EVAL rising and its outputs fall from VDD.
+if stage > 0.5
+  if fast > 0.5
+    let evaluating = supply - v(xcmp.eval4_n)
+    let moved = (v(xcmp.low_p4) + v(xcmp.low_n4)) / 2
+  else
+    let evaluating = supply - v(xcmp.eval1_n)
+    let moved = (v(xcmp.low_p1) + v(xcmp.low_n1)) / 2
+  end
+else
+  if fast > 0.5
+    let evaluating = v(xcmp.eval4)
+    let moved = supply - (v(xcmp.high_p4) + v(xcmp.high_n4)) / 2
+  else
+    let evaluating = v(xcmp.eval1)
+    let moved = supply - (v(xcmp.high_p1) + v(xcmp.high_n1)) / 2
+  end
+end
+
 * Delay from CLKC to VALID in each window, and the decision taken
+* The integration time runs from the evaluation clock's edge until the pair's common mode has
+* moved a quarter of VDD from its precharge rail, past which the input pair leaves saturation.
 let index = 1
 while index <= 3
   if index = 1
@@ -103,7 +126,19 @@ while index <= 3
   if delay > window - 3n
     let delay = -1
   end
+  let evaluate_at = -1
+  let moved_at = -1
+  meas tran evaluate_at when evaluating = $&half rise=1 from=$&clock
+  meas tran moved_at when moved = $&quarter rise=1 from=$&clock
+  let integration = moved_at - evaluate_at
+  if evaluate_at < 0
+    let integration = -1
+  end
+  if moved_at < 0
+    let integration = -1
+  end
   echo "residue_$&index delay = $&delay q = $&q_end"
+  echo "integration_$&index = $&integration"
   let index = index + 1
 end
 .endc

@@ -47,62 +47,51 @@ reval1_n eval_n_source xcmp.eval1_n {fast > 0.5 ? off : on}
 xwell_bias pwell_bias nwell_bias vdd 0 sar_well_bias
 xwells pwell_bias nwell_bias vdd 0 sar_well_parasitics
 
-* Start the pair at its balance point
-* A cold start lets the pair fall to one side. From a symmetric start Newton stays on the
-* unstable balance point that the noise is linearised about.
-.nodeset v(xcmp.high_p4)={vdd / 2} v(xcmp.high_n4)={vdd / 2} v(xcmp.high_p1)={vdd / 2} v(xcmp.high_n1)={vdd / 2}
-.nodeset v(xcmp.low_p4)={vdd / 2} v(xcmp.low_n4)={vdd / 2} v(xcmp.low_p1)={vdd / 2} v(xcmp.low_n1)={vdd / 2}
+* Hold the timed pair's outputs at their precharge rail and sense the current each one takes
+* Evaluation starts there, with the input pair in saturation and its gain at its highest, and
+* the pair integrates its current onto its outputs until they have moved a quarter of VDD
+* (integration in the delay runs). The pinned outputs make the gain a transconductance, and the
+* noise referred to the input is the output current noise over that transconductance.
+.param nor3={stage > 0.5 ? 1 : 0} nand3={stage > 0.5 ? 0 : 1}
+vpin pin 0 {stage > 0.5 ? 0 : vdd}
+vsense_p pin sense_p 0
+vsense_n pin sense_n 0
+rpin_lp4 sense_p xcmp.low_p4 {nor3 * fast > 0.5 ? on : off}
+rpin_ln4 sense_n xcmp.low_n4 {nor3 * fast > 0.5 ? on : off}
+rpin_lp1 sense_p xcmp.low_p1 {nor3 * (1 - fast) > 0.5 ? on : off}
+rpin_ln1 sense_n xcmp.low_n1 {nor3 * (1 - fast) > 0.5 ? on : off}
+rpin_hp4 sense_p xcmp.high_p4 {nand3 * fast > 0.5 ? on : off}
+rpin_hn4 sense_n xcmp.high_n4 {nand3 * fast > 0.5 ? on : off}
+rpin_hp1 sense_p xcmp.high_p1 {nand3 * (1 - fast) > 0.5 ? on : off}
+rpin_hn1 sense_n xcmp.high_n1 {nand3 * (1 - fast) > 0.5 ? on : off}
+
+* Differential output current, as a voltage of 1 V/A
+hcurrent_p current_p 0 vsense_p 1
+hcurrent_n current_n 0 vsense_n 1
 
 .csparam stage={stage} fast={fast} start={start} bandwidth={bandwidth}
 
 .control
 op
-if stage > 0.5
-  if fast > 0.5
-    let pair_p = v(xcmp.low_p4)
-    let pair_n = v(xcmp.low_n4)
-  else
-    let pair_p = v(xcmp.low_p1)
-    let pair_n = v(xcmp.low_n1)
-  end
-else
-  if fast > 0.5
-    let pair_p = v(xcmp.high_p4)
-    let pair_n = v(xcmp.high_n4)
-  else
-    let pair_p = v(xcmp.high_p1)
-    let pair_n = v(xcmp.high_n1)
-  end
-end
-echo "pair_p = $&pair_p"
-echo "pair_n = $&pair_n"
+let pin_current_p = i(vsense_p)
+let pin_current_n = i(vsense_n)
+echo "pin_current_p = $&pin_current_p"
+echo "pin_current_n = $&pin_current_n"
 
-* Noise at the pair's differential output, referred to the input
-if stage > 0.5
-  if fast > 0.5
-    noise v(xcmp.low_p4, xcmp.low_n4) vdiff dec 20 $&start $&bandwidth
-  else
-    noise v(xcmp.low_p1, xcmp.low_n1) vdiff dec 20 $&start $&bandwidth
-  end
-else
-  if fast > 0.5
-    noise v(xcmp.high_p4, xcmp.high_n4) vdiff dec 20 $&start $&bandwidth
-  else
-    noise v(xcmp.high_p1, xcmp.high_n1) vdiff dec 20 $&start $&bandwidth
-  end
-end
+* Noise of the differential output current, referred to the input
+noise v(current_p, current_n) vdiff dec 20 $&start $&bandwidth
 rusage time
 
-* Gain at both ends of the band, and the integrated figures
+* Transconductance at both ends of the band, and the integrated figures
 setplot noise1
-let gain = onoise_spectrum / inoise_spectrum
-let last = length(gain) - 1
-let gain_start = gain[0]
-let gain_stop = gain[last]
+let gm = onoise_spectrum / inoise_spectrum
+let last = length(gm) - 1
+let gm_start = gm[0]
+let gm_stop = gm[last]
 let density_start = inoise_spectrum[0]
 let density_stop = inoise_spectrum[last]
-echo "gain_start = $&gain_start"
-echo "gain_stop = $&gain_stop"
+echo "gm_start = $&gm_start"
+echo "gm_stop = $&gm_stop"
 echo "density_start = $&density_start"
 echo "density_stop = $&density_stop"
 setplot noise2

@@ -19,6 +19,11 @@ namespace eval characterise {
     # Lower edge of the comparator noise band
     # Flicker noise below it acts on a record as a slow offset, so it is left out.
     variable noise_start 1e3
+
+    # Least transconductance of a pair that is evaluating
+    # The weakest pair, the low-power NAND3 stage at the slow corner, has about 0.3 uS at the
+    # start of evaluation. A pinned or EVAL net that misses the pair leaves it with none.
+    variable least_transconductance 1e-8
 }
 
 # Read a required environment variable
@@ -162,6 +167,7 @@ proc characterise::run {output} {
     variable residue_ref
     variable no_decision
     variable source_resistance
+    variable least_transconductance
     variable noise_start
 
     set vdd [environment SIGNOFF_VDD]
@@ -191,6 +197,11 @@ proc characterise::run {output} {
 
     # Comparator stages alone, each strength
     set delays [dict create]
+    set integrations [dict create]
+    set reference_index [lsearch -exact -real $residues $residue_ref]
+    if {$reference_index < 0} {
+        error "characterise: residue_ref $residue_ref is not one of the delay runs' residues"
+    }
     foreach mode {fast lp} fast {1 0} {
         foreach stage {nand3 nor3} index {0 1} {
             set name model_comparator_${mode}_$stage
@@ -210,11 +221,13 @@ proc characterise::run {output} {
                 }
             }
             dict set delays $mode $stage [fit_delay $points]
+            dict set integrations $mode $stage [pick $timed integration_[expr {$reference_index + 1}]]
             puts "characterise: $mode $stage delays [join $points {, }]"
         }
     }
 
-    # Estimate each reporting stage's noise up to half the rate of its decision at residue_ref
+    # Estimate each reporting stage's noise over the band of its integration at residue_ref
+    # An integration over a time T passes white noise in a band of 1/(2 T).
     set noises [dict create]
     foreach mode {fast lp} fast {1 0} {
         foreach stage {nand3 nor3} index {0 1} {
@@ -224,26 +237,25 @@ proc characterise::run {output} {
                 puts "characterise: $mode $stage never reports, noise left at 0"
                 continue
             }
-            set bandwidth [expr {1.0 / (2.0 * $reference)}]
+            set integration [dict get $integrations $mode $stage]
+            if {$integration <= 0} {
+                error "characterise: $mode $stage reports but its pair never moved a quarter of VDD at $residue_ref V"
+            }
+            set bandwidth [expr {1.0 / (2.0 * $integration)}]
             set name model_noise_${mode}_$stage
             set replacements [list {^\.param stage=.*$} ".param stage=$index fast=$fast operating=$operating"]
             lappend replacements {^\.param start=.*$} [format ".param start=%g bandwidth=%g" $noise_start $bandwidth]
             set noisy [simulate [prepare model_noise.sp $name $replacements]]
 
-            # Check the pair sits balanced and evaluating
-            # A misspelt EVAL net leaves the stage precharged without any ngspice error, and only its
-            # vanishing gain shows it.
-            set pair_p [pick $noisy pair_p]
-            set pair_n [pick $noisy pair_n]
-            if {abs($pair_p - $pair_n) > 0.01} {
-                error "characterise: $mode $stage pair is not balanced ($pair_p V, $pair_n V)"
-            }
-            if {[pick $noisy gain_stop] < 1e-3} {
-                error "characterise: $mode $stage pair is not evaluating (gain [pick $noisy gain_stop])"
+            # Check the pair conducts and has gain
+            # A misspelt pinned or EVAL net leaves the pair unpinned or precharged without any
+            # ngspice error, and only its vanishing transconductance shows it.
+            if {[pick $noisy gm_start] < $least_transconductance} {
+                error "characterise: $mode $stage pair has no gain (transconductance [pick $noisy gm_start] S)"
             }
             dict set noises $mode $stage [pick $noisy noise_input]
-            puts [format "characterise: %s %s noise %.3g V rms (estimate from .noise) over %.3g to %.3g Hz, pair at %.3f V, gain %.3g" \
-                $mode $stage [pick $noisy noise_input] $noise_start $bandwidth $pair_p [pick $noisy gain_stop]]
+            puts [format "characterise: %s %s noise %.3g V rms (estimate from .noise) over %.3g to %.3g Hz, integration %.3g s, transconductance %.3g S" \
+                $mode $stage [pick $noisy noise_input] $noise_start $bandwidth $integration [pick $noisy gm_start]]
         }
     }
 
@@ -269,7 +281,8 @@ proc characterise::run {output} {
     puts $handle [format "no_decision %.6g" $no_decision]
     puts $handle "# Offsets are zero because the corner runs carry no mismatch."
     puts $handle "# Comparator noise is an estimate from .noise, referred to the input, of each stage held evaluating"
-    puts $handle [format "# at its balance point and integrated from %g Hz to 1/(2 delay_ref). A stage that never reports keeps 0." $noise_start]
+    puts $handle "# with its outputs at their precharge rail, integrated from $noise_start Hz to 1/(2 T), where T is the"
+    puts $handle "# stage's integration time at residue_ref in the delay runs. A stage that never reports keeps 0."
     foreach mode {fast lp} {
         foreach stage {nand3 nor3} {
             lassign [dict get $delays $mode $stage] reference slope

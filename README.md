@@ -97,7 +97,7 @@ The power bench also prints the well bias's part of each figure, its own current
 
 At the slow corner the wells sit at 0.68 V (p-well) and 0.66 V (n-well, below VDDA) after power-up, and at the fast corner at 0.36 V and 0.14 V (powerup bench). At the slow corner the forward-biased wells and their bipolars draw microamperes, and at the fast corner each replica branch of the bias draws what its replica passes. In low-power mode the bias is most of the power, which is why the power_lp stretch row is missed.
 
-sndr_fast is missed with the model's comparator noise as estimated from .noise: 8.6 mV rms for the NOR3 x4 stage at typical, linearised at the stage's balance point and integrated to half the inverse decision time. Without that noise the same bench gives 49.4 to 49.6 dB. doc/design_notes.md (Model) gives the reasons to think the estimate overstates the noise; no transient-noise check has been run, so the row stays open. The datasheet, doc/datasheet.md, is written by doc/datasheet.py from the same run's values.
+sndr_fast carries the comparator noise as an estimate from .noise: each stage with its outputs held at their precharge rail, where evaluation starts, its output current noise over its transconductance, integrated from 1 kHz to half the inverse of the time its outputs take to move a quarter of VDD. For the fast NOR3 stage at typical that is 0.30 mV rms, and a transient-noise check of that stage with the same current noise gave 0.27 mV (doc/design_notes.md, Model, which also holds the first estimate, 8.6 mV, that linearised the stage at its balance point). The model is characterised at cm_pos 0.5, where the sndr and model_dc benches convert. The planted fault cdac_units_from_one draws every DAC bit one unit short in a copy; the characterisation counts the units of the netlist it simulates, and sndr_fast then fails. The datasheet, doc/datasheet.md, is written by doc/datasheet.py from the same run's values.
 
 ![Comparator delay against common mode](doc/comparator_delay.png)
 
