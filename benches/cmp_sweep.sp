@@ -73,6 +73,8 @@ xwell_bias pwell_bias nwell_bias vdd 0 sar_well_bias
 xwells pwell_bias nwell_bias vdd 0 sar_well_parasitics
 
 .control
+* One thread a run: unless told, ngspice evaluates its devices in two OpenMP threads
+set num_threads=1
 save v(vdd) v(fast) v(clkc) v(valid) v(q) v(top_hp) v(top_hn) v(top_lp) v(top_ln) v(inp_source) v(inn_source)
 option klu
 let step = 0

@@ -54,6 +54,8 @@ vmode mode_src 0 pwl(0 0 20.4u 0 20.405u {vdd} 38.4u {vdd} 38.405u 0)
 .save v(vinp) v(vinn)
 
 .control
+* One thread a run: unless told, ngspice evaluates its devices in two OpenMP threads
+set num_threads=1
 option klu
 run
 rusage time

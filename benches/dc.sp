@@ -32,6 +32,8 @@ ven en_src 0 pwl(0 0 {period / 2} 0 {period / 2 + 5n} {vdd})
 .csparam half={vdd / 2} follow=20n finish={50n + 12.25 * period}
 
 .control
+* One thread a run: unless told, ngspice evaluates its devices in two OpenMP threads
+set num_threads=1
 option klu
 
 * Stop 20 ns after the hand-off, while DVALID is still high

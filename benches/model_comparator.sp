@@ -76,6 +76,8 @@ xwells pwell_bias nwell_bias vdd 0 sar_well_parasitics
 .csparam clock1={clock1} clock2={clock2} clock3={clock3}
 
 .control
+* One thread a run: unless told, ngspice evaluates its devices in two OpenMP threads
+set num_threads=1
 option klu
 run
 rusage time

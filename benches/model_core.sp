@@ -85,6 +85,8 @@ xspare spare_top plates plates plates plates plates plates plates plates plates 
 .csparam vcm={vcm} vid={vid} vstep={vstep} reference_v={vref}
 
 .control
+* One thread a run: unless told, ngspice evaluates its devices in two OpenMP threads
+set num_threads=1
 option klu
 run
 rusage time

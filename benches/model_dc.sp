@@ -34,6 +34,8 @@ vmode mode_src 0 0
 .save v(vdda) v(xadc.sample) v(xadc.clkc) v(xadc.valid) v(dvalid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vinp_src) v(vinn_src) v(vref_src)
 
 .control
+* One thread a run: unless told, ngspice evaluates its devices in two OpenMP threads
+set num_threads=1
 option klu
 run
 rusage time

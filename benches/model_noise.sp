@@ -72,6 +72,8 @@ hcurrent_n current_n 0 vsense_n 1
 .csparam stage={stage} fast={fast} start={start} bandwidth={bandwidth}
 
 .control
+* One thread a run: unless told, ngspice evaluates its devices in two OpenMP threads
+set num_threads=1
 op
 let pin_current_p = i(vsense_p)
 let pin_current_n = i(vsense_n)

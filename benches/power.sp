@@ -31,6 +31,8 @@ vmode mode_src 0 pwl(0 0 28.4u 0 28.405u {vdd})
 .save v(vdda) i(vdda) v(vref_src) i(vref_src) v(dvalid) v(mode_src)
 
 .control
+* One thread a run: unless told, ngspice evaluates its devices in two OpenMP threads
+set num_threads=1
 option klu
 
 * Save the currents VDDA delivers to the well bias and the wells' bipolars

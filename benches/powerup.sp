@@ -65,6 +65,8 @@ cdvalid dvalid 0 5f
 + v(dout3) v(dout2) v(dout1) v(dout0) v(vinp_src) v(vinn_src) v(vref_src)
 
 .control
+* One thread a run: unless told, ngspice evaluates its devices in two OpenMP threads
+set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames

@@ -58,6 +58,8 @@ cq q 0 5f
 .save v(sample) v(vdd) v(xcore.top_hp) v(xcore.top_hn) v(xcore.top_lp) v(xcore.top_ln) v(inp_source) v(inn_source)
 
 .control
+* One thread a run: unless told, ngspice evaluates its devices in two OpenMP threads
+set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames

@@ -180,3 +180,5 @@ The logic bench runs the model without noise (+noiseless), because it checks the
 2. power runs with KLU and a 100 ns step limit, and its fast clock stops after the 57th pulse: 16 to 64% less CPU a run, every figure within 0.0003 uW.
 3. cmp_mismatch decided its first five halvings at reltol 1e-4 instead of 3e-5: no measurable change in CPU over 12 samples at cm_pos 0, and two offsets moved by one step, so it was not kept.
 Tried and left out: a 10 ns print step (no change), a 1 us step limit (more iterations in low-power mode, and the MSB decision of a zero input moved by 9 ns), Gear integration (25% more iterations), and xtrtol = 7, which cut iterations by a third but moved low-power decision times by up to 13%.
+
+**Every ngspice run used two threads.** ngspice 45 here is built with OpenMP and evaluates its devices in two threads unless the deck sets num_threads, whatever OMP_NUM_THREADS says, and gdb showed the second thread in libgomp. One fast-mode dc run alone took 46.6 s and 75.8 CPU-seconds with two threads, and 53.9 s and 53.2 CPU-seconds with one; eight copies of it at once took 118 s each, against 51 s each for four copies, because sixteen threads shared eight cores. Every deck now sets num_threads to 1 before its first analysis; the sndr bench at typical gave the same 49.3 dB.
