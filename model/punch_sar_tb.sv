@@ -13,22 +13,12 @@ module punch_sar_tb;
     // Pins
     real vinp, vinn, vref_pin;
     logic clk = 1'b0, rst_n = 1'b1, en = 1'b0, mode = 1'b0;
-    logic q, valid;
-    logic sample, clkc, fast, ref_hpd, ref_lnd, dvalid;
-    logic [7:0] ref_hp, ref_hn, ref_lp, ref_ln, dout;
+    logic dvalid;
+    logic [7:0] dout;
 
-    sar_logic logic_block (
-        .CLK(clk), .RST_N(rst_n), .EN(en), .MODE(mode), .Q(q),
-        .SAMPLE(sample), .CLKC(clkc), .FAST(fast),
-        .REF_HP(ref_hp), .REF_HN(ref_hn), .REF_LP(ref_lp), .REF_LN(ref_ln),
-        .REF_HPD(ref_hpd), .REF_LND(ref_lnd), .DOUT(dout), .DVALID(dvalid)
-    );
-
-    punch_sar_model core (
+    punch_sar_adc adc (
         .VINP(vinp), .VINN(vinn), .VREF(vref_pin),
-        .SAMPLE(sample), .CLKC(clkc), .FAST(fast),
-        .REF_HP(ref_hp), .REF_HN(ref_hn), .REF_LP(ref_lp), .REF_LN(ref_ln),
-        .REF_HPD(ref_hpd), .REF_LND(ref_lnd), .Q(q), .VALID(valid)
+        .CLK(clk), .RST_N(rst_n), .EN(en), .MODE(mode), .DOUT(dout), .DVALID(dvalid)
     );
 
     // Read a required real plusarg
@@ -109,8 +99,8 @@ module punch_sar_tb;
     end
 
     // Move the input while the switches are on, every 10 ns
-    always @(posedge sample) begin
-        while (sample === 1'b1) begin
+    always @(posedge adc.sample) begin
+        while (adc.sample === 1'b1) begin
             apply_input();
             #10;
         end
@@ -118,7 +108,7 @@ module punch_sar_tb;
     end
 
     // Keep the differential input the switches open on
-    always @(negedge sample) sampled = vinp - vinn;
+    always @(negedge adc.sample) sampled = vinp - vinn;
 
     // Collect codes at the hand-off
     always @(negedge clk) begin

@@ -1,5 +1,8 @@
 # Code density linearity of a ramp record
 
+source [file join [file dirname [info script]] records.tcl]
+source [file join [file dirname [info script]] model_sim.tcl]
+
 namespace eval linearity {
     variable codes 256
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -7,26 +10,9 @@ namespace eval linearity {
 
 # Read one code a line, every line a code from 0 to 255
 proc linearity::read_codes {path} {
-    variable codes
-    if {![file readable $path]} {
-        error "linearity: cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
     set record {}
-    set number 0
-    foreach line [split $text "\n"] {
-        incr number
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        # Scan as decimal, because Tcl would read a leading zero as octal
-        if {![regexp {^[0-9]+$} $line] || [scan $line %d code] != 1 || $code >= $codes} {
-            error "linearity: line $number of $path is not a code: '$line'"
-        }
-        lappend record $code
+    foreach line [records::read_lines $path linearity "a code" linearity::is_code] {
+        lappend record [scan $line %d]
     }
     if {[llength $record] == 0} {
         error "linearity: $path holds no codes"
@@ -34,28 +20,17 @@ proc linearity::read_codes {path} {
     return $record
 }
 
+# Whether a line is a code, scanned as decimal because Tcl would read a leading zero as octal
+proc linearity::is_code {line} {
+    variable codes
+    return [expr {[regexp {^[0-9]+$} $line] && [scan $line %d] < $codes}]
+}
+
 # Read the sampled differential input of each code, one a line, in volts
+# Plain decimals only, because Tcl would also read nan and inf
 proc linearity::read_inputs {path} {
-    if {![file readable $path]} {
-        error "linearity: cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set inputs {}
-    set number 0
-    foreach line [split $text "\n"] {
-        incr number
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        # Take plain decimals only, because Tcl would also read nan and inf
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $line]} {
-            error "linearity: line $number of $path is not a number: '$line'"
-        }
-        lappend inputs $line
-    }
+    set inputs [records::read_lines $path linearity "a number" \
+        {regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}}]
     if {[llength $inputs] == 0} {
         error "linearity: $path holds no inputs"
     }
@@ -228,8 +203,7 @@ proc linearity::run_model {parameters folder vdd vref {seed 1}} {
     set codes_path [file join $folder ramp_codes.txt]
     set inputs_path [file join $folder ramp_inputs.txt]
     puts "linearity: compiling the logic and the model"
-    exec iverilog -g2012 -o $compiled [file join $root rtl sar_logic.sv] \
-        [file join $root model punch_sar_model.sv] [file join $root model punch_sar_tb.sv] 2>@1
+    model_sim::compile punch_sar_tb.sv $compiled
 
     # About 45 hits a code, with the ramp 6 % of VREF past each end to clear the comparator noise
     puts "linearity: converting 12288 samples of a ramp from -1.06 VREF to +1.06 VREF"

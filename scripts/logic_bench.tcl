@@ -33,10 +33,9 @@ while {[llength $arguments] > 0} {
             }
             set core [file join $root model punch_sar_model.sv]
             set defines {-DPUNCH_SAR_MODEL}
-            # The bench holds each code to the ideal within 2 LSB. The comparator noise estimate,
-            # about 2 LSB rms at the typical corner, would hide the logic's own errors, so the
-            # model runs without it here; the sndr bench carries it.
-            set plusargs [list +parameters=[file normalize $parameters] +seed=$seed +noiseless]
+            # The model carries its comparator noise, an estimate from .noise of about 0.1 LSB rms
+            # at the typical corner, well inside the 2 LSB the bench allows each code.
+            set plusargs [list +parameters=[file normalize $parameters] +seed=$seed]
         }
         default {
             give_up "unknown option $argument"

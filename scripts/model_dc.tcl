@@ -1,5 +1,6 @@
 # DC codes of the real-number model against the whole circuit at the same corner
 
+source [file join [file dirname [info script]] model_sim.tcl]
 source [file join [file dirname [info script]] characterise.tcl]
 source [file join [file dirname [info script]] conversion.tcl]
 source [file join [file dirname [info script]] sndr.tcl]
@@ -80,8 +81,7 @@ proc model_dc::model_codes {parameters folder vdd vref} {
     close $handle
     set compiled [file join $folder punch_sar_dc.vvp]
     set codes [file join $folder model_dc_codes.txt]
-    exec iverilog -g2012 -o $compiled [file join $root rtl sar_logic.sv] \
-        [file join $root model punch_sar_model.sv] [file join $root model punch_sar_dc_tb.sv] 2>@1
+    model_sim::compile punch_sar_dc_tb.sv $compiled
     exec vvp -n $compiled +parameters=$parameters +seed=1 +noiseless +vdd=$vdd +vref=$vref \
         +cm_pos=$cm_pos +inputs=$inputs +codes=$codes >@stdout 2>@1
     return [read_codes $codes]

@@ -1,5 +1,8 @@
 # Spectrum figures of a coherent sine record
 
+source [file join [file dirname [info script]] records.tcl]
+source [file join [file dirname [info script]] model_sim.tcl]
+
 namespace eval sndr {
     # The project folder, found when the script is loaded, wherever it is called from
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -7,26 +10,7 @@ namespace eval sndr {
 
 # Read one code or sample a line, every line a number
 proc sndr::read_samples {path} {
-    if {![file readable $path]} {
-        error "sndr: cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set samples {}
-    set number 0
-    foreach line [split $text "\n"] {
-        incr number
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {![string is double -strict $line]} {
-            error "sndr: line $number of $path is not a number: '$line'"
-        }
-        lappend samples $line
-    }
-    return $samples
+    return [records::read_lines $path sndr "a number" {string is double -strict}]
 }
 
 # Radix-2 FFT of a real record, giving the power of bins 0 to N/2
@@ -160,8 +144,7 @@ proc sndr::run_model {parameters folder vdd vref {seed 1}} {
     set compiled [file join $folder punch_sar_model.vvp]
     set codes [file join $folder sndr_codes.txt]
     puts "sndr: compiling the logic and the model"
-    exec iverilog -g2012 -o $compiled [file join $root rtl sar_logic.sv] \
-        [file join $root model punch_sar_model.sv] [file join $root model punch_sar_tb.sv] 2>@1
+    model_sim::compile punch_sar_tb.sv $compiled
     puts "sndr: converting 4096 samples of a -0.5 dBFS sine at 2039/4096 of the rate"
     exec vvp -n $compiled +parameters=$parameters +seed=$seed +vdd=$vdd +vref=$vref +cm_pos=0.5 \
         +amplitude_dbfs=-0.5 +samples=4096 +cycles=2039 +settle=2 +codes=$codes >@stdout 2>@1

@@ -139,7 +139,7 @@ The dc conversions' slowest decisions were 137 ns (ss, 1.0 V, 0 C), 107 ns (sf, 
 1. With CLKC high and equal inputs the DC solution had VALID set and the self-stop precharging both stages, so there was nothing to linearise. The deck then held the stage's own EVAL nets at their evaluating levels through 1 ohm, started the pair at VDD/2 by .nodeset so that Newton stayed on the balance point, and integrated the input-referred density from 1 kHz to 1/(2 t) with t the stage's delay at 4 mV. This gave 8.6 mV rms for the fast NOR3 stage at typical, and the model's SNDR fell from 49.6 to 33.7 dB at typical (37.6 dB slow, 40.5 dB fast). At the balance point the pair's gain from the input was only 0.04 to 0.09, because the input pfets sit in triode there, and the cross-coupled devices carried about 87% of the noise power.
 2. A sweep of the fast NOR3 pair's outputs, held at 0 to 0.5 V by a source, showed where the gain is (typical corner, scratch decks): the transconductance from the input falls from 17.2 uS at 0 V through 14.3 uS at 0.2 V and 10.4 uS at 0.3 V to 0.76 uS at 0.5 V, while the output current noise at 100 MHz stays between 4.7e-13 and 3.3e-13 A/rtHz. A transient at 4 mV showed the pair's outputs rising together from VSS, the difference growing from 5 mV at 3 ns to 43 mV at 12 ns, and the decision at 27 ns. The deck now holds the pair's outputs at their precharge rail, where evaluation starts, takes the output current noise over the transconductance, and integrates from 1 kHz to 1/(2 T), with T the time from the evaluation clock's edge until the pair's common mode has moved a quarter of VDD (about 0.3 V at typical, where the transconductance has fallen to about two thirds), timed in the delay runs at 4 mV. This gave 0.30 mV rms for the fast NOR3 stage at typical (T = 3.5 ns), 0.30 mV at slow and 0.38 mV at fast, and sndr_fast 49.30, 49.16 and 49.15 dB.
 3. A transient-noise check of attempt 2, run once from a scratch deck that is not committed: the fast NOR3 stage alone at typical, inputs at the operating point, CLKC at 80 ns with 50 ns evaluation, and white current noise of 3.42e-13 A/rtHz (trnoise at 0.1 ns steps) into each of the pair's outputs, the density of attempt 2 at precharge and so more than the pair makes near balance. Thirteen differential inputs from -1.5 to +1.5 mV in 0.25 mV steps, 50 decisions each with fixed seeds 1 to 13, read Q 48 ns after each CLKC edge. The fraction of ones went from 0 at -0.75 mV through 1, 10, 22 and 46 of 50 at -0.5, -0.25, 0 and +0.25 mV to 50 of 50 at +0.75 mV (46 of 50 at +0.5 mV, where one Q was still between the rails). A maximum-likelihood fit of a Gaussian gave 0.27 mV rms and 0.005 mV offset, against the 0.30 mV of attempt 2. The check took 13 runs of about 13 minutes of ngspice analysis each, too long for CI, and the flicker noise and the device noise's fall near balance were left out of it.
-The logic bench runs the model without noise (+noiseless), because it checks the logic's codes within 2 LSB.
+The logic bench ran the model without noise (+noiseless) while the estimate stood at 8.6 mV, about 2 LSB, because it checks the logic's codes within 2 LSB; with attempt 2 it carries the noise, and its run at typical (tclsh scripts/logic_bench.tcl --model model/typical.params) gave 0 failed checks. model_dc runs the model without noise, because the transistor-level circuit it is compared with is silent in transient.
 
 **The zero input of model_dc sits on a transition.** The differential ADC's threshold between codes 127 and 128 is at 0 V, so the circuit's tiny systematic offset sets which of the two it gives, and the model, whose offsets are zero without mismatch, gave 127 where the circuit gave 128 at typical and fast. Runs of the model_dc bench (signoff sim, one corner each) gave 1 LSB at typical, 0 at slow and 1 at fast; the four other inputs agreed at every corner. They took 6.7, 5.1 and 5.7 CPU-minutes, nearly all of it the whole-circuit run.
 
