@@ -359,8 +359,10 @@ def main(folder, run, output):
         parts += ["", f"## {TITLES[section]}", "", table(rows, values, section)]
     parts += [
         "",
-        "sndr_fast carries each comparator stage's noise as an estimate from .noise at the stage's balance"
-        " point, which doc/design_notes.md (Model) expects to overstate it. logic_slack is timed at the"
+        "sndr_fast carries each comparator stage's noise as an estimate from .noise: the stage with its"
+        " outputs held at their precharge rail, its output current noise over its transconductance,"
+        " integrated up to half the inverse of the time its outputs take to move a quarter of VDD"
+        " (doc/design_notes.md, Model, holds a transient-noise check of it). logic_slack is timed at the"
         " kit's slowest and fastest sky130_fd_sc_hd Liberty views (ss, -40 C, 1.28 V and ff, -40 C, 1.95 V),"
         " since the kit has none at 1.0 or 1.2 V.",
     ]

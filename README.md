@@ -34,7 +34,7 @@ At 1.0 V and 0 C the stages' thresholds leave almost no gate drive, so sar_well_
 | sar_core | spice/sar_core.spice | The analog blocks wired together |
 | punch_sar | spice/punch_sar.spice | sar_core and the logic, which runs in ngspice through d_cosim and Icarus (spice/sar_logic_ports.spice). SAMPLE, CLKC and FAST reach the core through sky130_fd_sc_hd buffers on VDDD |
 
-The whole-circuit benches co-simulate the logic's RTL (rtl/sar_logic.sv compiled by Icarus), not the OpenROAD flow's synthesised netlist with the kit's cell models. A gate-level co-simulation was not tried: CI already takes about 205 CPU-minutes with the RTL, and the flow's netlist is judged by its own timing and routing rows.
+The whole-circuit benches co-simulate the logic's RTL (rtl/sar_logic.sv compiled by Icarus), not the OpenROAD flow's synthesised netlist with the kit's cell models. A gate-level co-simulation was not tried: CI takes about 190 CPU-minutes with the RTL, near the aim of 210, and the flow's netlist is judged by its own timing and routing rows.
 
 ![Comparator layout](doc/sar_comparator_layout.png)
 
@@ -82,9 +82,9 @@ All figures below come from one clean-clone `.ci/run` of commit 0c5d5fb (`make t
 | powerup_idle_settled | 0.5 to 2 | | 0.90 | 1.03 | S with E | powerup |
 | powerup_idle_current | at most 10 uA | | 3.3 uA | 2.6 uA | S with E | powerup |
 | powerup_well_settled | at most 50 mV | | 2.0 mV | 18 mV | S with E | powerup |
-| sndr_fast | at least 44 dB | 33.7 dB | 37.6 dB | 40.5 dB | M, comparator noise estimated from .noise | sndr |
-| model_dc_agreement | at most 1 LSB | not built | | | M against S with E | |
-| logic_bench | 0 failed checks | 0 of 43814 | | | RTL in Icarus around the model (without noise) and a reset test | logic_bench |
+| sndr_fast | at least 44 dB | 49.3 dB | 49.2 dB | 49.2 dB | M, comparator noise estimated from .noise | sndr |
+| model_dc_agreement | at most 1 LSB | 1 LSB | 0 LSB | 1 LSB | M against S with E | model_dc |
+| logic_bench | 0 failed checks | 0 of 43814 | | | RTL in Icarus around the model and a reset test | logic_bench |
 | logic_slack | at least 0 ns | +0.115 ns (hold, fast view) | | | routed logic at the kit's ss 1.28 V and ff 1.95 V Liberty | logic_flow |
 | logic_routing | 0 violations | 0 | | | routed logic | logic_flow |
 
@@ -97,7 +97,7 @@ The power bench also prints the well bias's part of each figure, its own current
 
 At the slow corner the wells sit at 0.68 V (p-well) and 0.66 V (n-well, below VDDA) after power-up, and at the fast corner at 0.36 V and 0.14 V (powerup bench). At the slow corner the forward-biased wells and their bipolars draw microamperes, and at the fast corner each replica branch of the bias draws what its replica passes. In low-power mode the bias is most of the power, which is why the power_lp stretch row is missed.
 
-sndr_fast carries the comparator noise as an estimate from .noise: each stage with its outputs held at their precharge rail, where evaluation starts, its output current noise over its transconductance, integrated from 1 kHz to half the inverse of the time its outputs take to move a quarter of VDD. For the fast NOR3 stage at typical that is 0.30 mV rms, and a transient-noise check of that stage with the same current noise gave 0.27 mV (doc/design_notes.md, Model, which also holds the first estimate, 8.6 mV, that linearised the stage at its balance point). The model is characterised at cm_pos 0.5, where the sndr and model_dc benches convert. The planted fault cdac_units_from_one draws every DAC bit one unit short in a copy; the characterisation counts the units of the netlist it simulates, and sndr_fast then fails. The datasheet, doc/datasheet.md, is written by doc/datasheet.py from the same run's values.
+sndr_fast carries the comparator noise as an estimate from .noise: each stage with its outputs held at their precharge rail, where evaluation starts, its output current noise over its transconductance, integrated from 1 kHz to half the inverse of the time its outputs take to move a quarter of VDD. For the fast NOR3 stage at typical that is 0.30 mV rms, and a transient-noise check of that stage with the same current noise gave 0.27 mV (doc/design_notes.md, Model, which also holds the first estimate, 8.6 mV, that linearised the stage at its balance point). The model is characterised at cm_pos 0.5, where the sndr and model_dc benches convert. model_dc_agreement is 1 LSB at typical and fast because its zero input lies on the transition between codes 127 and 128, where the circuit's small systematic offset gives 128 and the model, which carries no offset without mismatch, 127; its four other inputs agree at every corner (doc/design_notes.md, Model). The planted fault cdac_units_from_one draws every DAC bit one unit short in a copy; the characterisation counts the units of the netlist it simulates, and sndr_fast then fails. The datasheet, doc/datasheet.md, is written by doc/datasheet.py from the same run's values.
 
 ![Comparator delay against common mode](doc/comparator_delay.png)
 
@@ -105,20 +105,21 @@ The comparator's delay at 4 mV against its input common mode, with all four inpu
 
 ## Run time
 
-Every ngspice run uses one thread. CPU times are ngspice's analysis times summed over the runs of the same CI run, on eight cores; powerup and settle print none, so theirs are wall times, and the command benches' are from single runs.
+Every ngspice run uses one thread (each deck sets num_threads to 1, doc/design_notes.md, Simulation). CPU times are ngspice's analysis times summed over the runs of the same CI run, on eight cores, and leave out the 10 to 18 s in which ngspice reads and expands each whole-circuit netlist; powerup, settle and the model benches' whole runs are wall times from the run folders' file times.
 
 | Bench | Runs | CPU, total | Longest run |
 |---|---|---|---|
-| dc | 54 | 53 min | 1.3 min |
-| convert | 6 | 45 min | 8.1 min |
-| cmp_mismatch | 160 | 41 min | 0.5 min |
-| power | 3 | 18 min | 6.6 min |
-| powerup | 2 | about 6 min | about 3 min |
-| cmp_sweep | 6 | 3.0 min | 0.5 min |
-| settle | 6 | about 3 min | |
+| cmp_mismatch | 160 | 50 min | 0.7 min |
+| dc | 54 | 48 min | 1.0 min |
+| convert | 6 | 36 min | 6.3 min |
+| power | 3 | 17 min | 6.6 min |
+| model_dc | 3, each a characterisation and one whole-circuit run | 12.5 min; 13 min wall | 4.1 min; 4.5 min wall |
+| cmp_sweep | 6 | 4.1 min | 0.7 min |
+| powerup | 2 | about 3.3 min wall | 1.7 min wall |
+| settle | 6 | about 2.5 min wall | 0.5 min wall |
 | logic_flow | 1 | about 1.8 min | |
-| sndr | 3 | about 1.5 min | about 0.5 min |
-| cmp_delay | 15 + 15 | 0.9 min | 0.1 min |
+| sndr | 3, each a characterisation and the model | 0.8 min; 1.8 min wall | 0.6 min wall |
+| cmp_delay | 15 + 15 | 1.2 min | 0.1 min |
 | logic_bench | 1 | under 2 s | |
 
 The whole `.ci/run` of commit 0c5d5fb took 26 min 12 s on eight cores and 178 CPU-minutes (10570 s user and 139 s system), inside the aims of 30 min and 180 CPU-minutes. A second clean-clone run of commit d84276f, which changed only documents, took 31 min 55 s and 206 CPU-minutes with nothing else running, and an earlier run of commit a6147a5, without the model and logic benches, took 30 min 23 s and 205 CPU-minutes. The same work therefore varies by about 15% between runs on this machine, and the aims are not met reliably; two cores would need about 90 to 105 min. The planted faults take under a minute. `make crossings`, outside CI, took 47 CPU-minutes.
