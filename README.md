@@ -59,7 +59,7 @@ A conversion takes ten clock cycles: sampling in cycle 0, decisions on bits 7 to
 
 ## Results
 
-All figures below come from one clean-clone `.ci/run` of commit 0c5d5fb (`make test`, which runs `signoff run` on signoff/punch_sar.toml and signoff/sar_comparator.toml), whose tables land in build/signoff/NAME/spec/table.md. The view column says what was simulated: E is the drawn comparator's extraction (capacitance only), and S with E is the whole circuit from its schematics and SPICE netlists with that extraction in place of the comparator. M is the real-number model, characterised at the same corner from runs of the same netlists. The corners are typical (tt, 1.1 V, 27 C), slow (ss, 1.0 V, 0 C) and fast (ff, 1.2 V, 70 C).
+All figures below come from one clean-clone `.ci/run` of commit 40a06ee (`make test`, which runs `signoff run` on signoff/punch_sar.toml and signoff/sar_comparator.toml), whose tables land in build/signoff/NAME/spec/table.md. The view column says what was simulated: E is the drawn comparator's extraction (capacitance only), and S with E is the whole circuit from its schematics and SPICE netlists with that extraction in place of the comparator. M is the real-number model, characterised at the same corner from runs of the same netlists. The corners are typical (tt, 1.1 V, 27 C), slow (ss, 1.0 V, 0 C) and fast (ff, 1.2 V, 70 C).
 
 | Row | Limit | Typical | Slow | Fast | View | Bench |
 |---|---|---|---|---|---|---|
@@ -84,7 +84,7 @@ All figures below come from one clean-clone `.ci/run` of commit 0c5d5fb (`make t
 | powerup_well_settled | at most 50 mV | | 2.0 mV | 18 mV | S with E | powerup |
 | sndr_fast | at least 44 dB | 49.3 dB | 49.2 dB | 49.2 dB | M, comparator noise estimated from .noise | sndr |
 | model_dc_agreement | at most 1 LSB | 1 LSB | 0 LSB | 1 LSB | M against S with E | model_dc |
-| logic_bench | 0 failed checks | 0 of 43814 | | | RTL in Icarus around the model and a reset test | logic_bench |
+| logic_bench | 0 failed checks | 0 of 43818 | | | RTL in Icarus around the model and a reset test | logic_bench |
 | logic_slack | at least 0 ns | +0.115 ns (hold, fast view) | | | routed logic at the kit's ss 1.28 V and ff 1.95 V Liberty | logic_flow |
 | logic_routing | 0 violations | 0 | | | routed logic | logic_flow |
 
@@ -109,20 +109,20 @@ Every ngspice run uses one thread (each deck sets num_threads to 1, doc/design_n
 
 | Bench | Runs | CPU, total | Longest run |
 |---|---|---|---|
-| cmp_mismatch | 160 | 50 min | 0.7 min |
-| dc | 54 | 48 min | 1.0 min |
-| convert | 6 | 36 min | 6.3 min |
-| power | 3 | 17 min | 6.6 min |
-| model_dc | 3, each a characterisation and one whole-circuit run | 12.5 min; 13 min wall | 4.1 min; 4.5 min wall |
+| cmp_mismatch | 160 | 49 min | 0.7 min |
+| dc | 54 | 36 min | 0.9 min |
+| convert | 6 | 28 min | 5.0 min |
+| power | 3 | 17 min | 5.9 min |
+| model_dc | 3, each a characterisation and one whole-circuit run | 11.8 min; 12.3 min wall | 3.8 min; 4.3 min wall |
 | cmp_sweep | 6 | 4.1 min | 0.7 min |
-| powerup | 2 | about 3.3 min wall | 1.7 min wall |
-| settle | 6 | about 2.5 min wall | 0.5 min wall |
+| powerup | 2 | about 3.7 min wall | 1.9 min wall |
+| settle | 6 | about 2 min wall | 0.4 min wall |
 | logic_flow | 1 | about 1.8 min | |
-| sndr | 3, each a characterisation and the model | 0.8 min; 1.8 min wall | 0.6 min wall |
-| cmp_delay | 15 + 15 | 1.2 min | 0.1 min |
+| sndr | 3, each a characterisation and the model | 0.8 min; 1.7 min wall | 0.6 min wall |
+| cmp_delay | 15 + 15 | 1.1 min | 0.1 min |
 | logic_bench | 1 | under 2 s | |
 
-The whole `.ci/run` of commit 0c5d5fb took 26 min 12 s on eight cores and 178 CPU-minutes (10570 s user and 139 s system), inside the aims of 30 min and 180 CPU-minutes. A second clean-clone run of commit d84276f, which changed only documents, took 31 min 55 s and 206 CPU-minutes with nothing else running, and an earlier run of commit a6147a5, without the model and logic benches, took 30 min 23 s and 205 CPU-minutes. The same work therefore varies by about 15% between runs on this machine, and the aims are not met reliably; two cores would need about 90 to 105 min. The planted faults take under a minute. `make crossings`, outside CI, took 47 CPU-minutes.
+The whole `.ci/run` of commit 40a06ee took 25 min 28 s on eight cores and 167 CPU-minutes (9963 s user and 77 s system), and that of commit e40fc82, whose benches were the same, 27 min 48 s and 188 CPU-minutes (11196 s user and 90 s system), both inside the aims of 30 min and 210 CPU-minutes. The same work has varied by 10 to 15% between runs on this machine. Before each deck set num_threads to 1, the runs took 178 to 206 CPU-minutes without the model_dc bench. Two cores would need about 85 to 95 min; no run on two cores was made. The planted faults take under a minute. `make crossings`, outside CI, took 47 CPU-minutes.
 
 ## Use
 
