@@ -39,6 +39,21 @@ SECTIONS = {
              ("sampling_settling", None), ("logic_bench", None), ("logic_slack", None),
              ("logic_routing", None)],
 }
+
+# Cells that hold no figure, because the top level's buf_2 on CLKC lets 4 mV be decided wrongly there
+IN_WORDS = {(name, corner): "4 mV decided wrongly near VDD"
+            for name in ("comparator_delay_fast", "comparator_delay_sweep_fast") for corner in ("typical", "fast")}
+
+# Conditions of a row's bench that the configuration's words leave out
+POWER_INPUT = "The bench converts a -0.9 dBFS 90 kHz sine at an input common mode of VDD/2"
+MISMATCH_CLOCK = "Measured with CLKC through 200 ohm from a 0.3 ns edge. With the top level's buf_2 on CLKC"
+NOTES = {
+    "comparator_mismatch": f"{MISMATCH_CLOCK} the slowest decision at cm_pos 0 is later than given",
+    "comparator_offset_sigma": f"{MISMATCH_CLOCK} the offset spread at cm_pos 0 is larger than given",
+    "power_fast": POWER_INPUT, "power_fast_corners": POWER_INPUT, "power_lp": POWER_INPUT,
+    "power_bias_fast": POWER_INPUT, "power_bias_lp": POWER_INPUT,
+}
+
 TITLES = {"fast": "Fast mode (200 kS/s, 2 MHz clock)", "lp": "Low-power mode (10 kS/s, 500 kHz clock)",
           "both": "Both modes"}
 
@@ -117,12 +132,14 @@ def table(rows, values, section):
             sys.exit(f"row {name} is not in the configuration")
         row = rows[name]
         pairs = values.get(name, [])
-        cells = [worst(row, pairs, corner, mode) for corner in CORNERS]
+        cells = [IN_WORDS.get((name, corner)) or worst(row, pairs, corner, mode) for corner in CORNERS]
         ruled = row.get("corners", CORNERS)
         cells = [cell if cell else ("not measured" if corner in ruled else "") for cell, corner in zip(cells, CORNERS)]
         title = name + (" (stretch)" if row.get("stretch") else "")
         about = row.get("about", "")
         about = about[:about.rindex("(")].strip() if "(" in about else about
+        if name in NOTES:
+            about = f"{about}. {NOTES[name]}"
         lines.append(f"| {title} | {limit_words(row)} | " + " | ".join(cells) + f" | {view(row)} | {about} |")
     return "\n".join(lines)
 
@@ -364,7 +381,8 @@ def main(folder, run, output):
         " integrated up to half the inverse of the time its outputs take to move a quarter of VDD"
         " (doc/design_notes.md, Model, holds a transient-noise check of it). logic_slack is timed at the"
         " kit's slowest and fastest sky130_fd_sc_hd Liberty views (ss, -40 C, 1.28 V and ff, -40 C, 1.95 V),"
-        " since the kit has none at 1.0 or 1.2 V.",
+        " since the kit has none at 1.0 or 1.2 V. At the slow and fast corners the power depends on the input"
+        " common mode, so other inputs than the power bench's sine draw more or less than the power rows give.",
     ]
     parts += [
         "",
@@ -373,7 +391,10 @@ def main(folder, run, output):
         "![Comparator delay against common mode](comparator_delay.png)",
         "",
         "Comparator delay at 4 mV against its input common mode at three corners, x4 (fast mode) thick and"
-        " x1 (low-power mode) thin, from the cmp_sweep runs of the same run (E); doc/plot_delay.py draws it.",
+        " x1 (low-power mode) thin, from the cmp_sweep runs of the same run (E); doc/plot_delay.py draws it."
+        " At the typical and fast corners the x4 stages decide 4 mV wrongly at some common modes near VDD, where"
+        " the NAND3 outputs fall together and the latch races, so the ADC keeps its comparator at or below"
+        " VDD - 0.44 V.",
         "",
         "![Power by block](power_by_block.png)",
         "",

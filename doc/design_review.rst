@@ -137,3 +137,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - medium
      - The chosen state puts that point at cm_pos 0.5 of the slow corner, where it is measured. A sweep of cm_pos in steps of 0.05 is still to be run.
      - cmp_mismatch and dc at cm_pos 0.5, signoff/pending
+   * - 26
+     - With CLKC from buf_2, x4 decisions at 4 mV went wrong near VDD (typical, fast) and cm_pos 0 offset spread grew.
+     - low
+     - Results and datasheet give those cells in words and name the power bench's input.
+     - README, datasheet

@@ -67,17 +67,17 @@ All figures below come from one clean-clone `.ci/run` of commit 40a06ee (`make t
 | dc_codes | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | S with E | dc |
 | oxide_stress | at most 1.8 V | 1.30 V | 1.16 V | 1.38 V | S with E | convert |
 | sampling_settling | at most 2 mV | 0.54 mV | 0.40 mV | 1.01 mV | S with E | settle |
-| comparator_delay_fast | at most 200 ns | 35 ns | 152 ns | 5.9 ns | E | cmp_delay (both configurations) |
+| comparator_delay_fast | at most 200 ns | 4 mV decided wrongly near VDD | 152 ns | 4 mV decided wrongly near VDD | E | cmp_delay (both configurations) |
 | comparator_delay_lp | at most 1000 ns | 65 ns | 244 ns | 9.8 ns | E | cmp_delay |
-| comparator_delay_sweep_fast | at most 200 ns | 52 ns | 159 ns | 10 ns | E | cmp_sweep |
+| comparator_delay_sweep_fast | at most 200 ns | 4 mV decided wrongly near VDD | 159 ns | 4 mV decided wrongly near VDD | E | cmp_sweep |
 | comparator_delay_sweep_lp | at most 1000 ns | 126 ns | 265 ns | 23 ns | E | cmp_sweep |
-| comparator_mismatch | at most 300 ns | | 194, 158 and 73 ns at cm_pos 0, 0.5 and 1 (40 samples each) | | E | cmp_mismatch |
+| comparator_mismatch | at most 300 ns | | 194, 158 and 73 ns at cm_pos 0, 0.5 and 1 (40 samples each) | | E | cmp_mismatch, with CLKC through 200 ohm from a 0.3 ns edge. With the top level's buf_2 on CLKC the slowest decision at cm_pos 0 is later than given |
 | comparator_mismatch_worst_cm | at most 300 ns | | 237 ns at cm_pos 0.7 | | E | cmp_mismatch |
-| comparator_offset_sigma (stretch) | at most 10 mV | | 55.2, 10.8 and 33.8 mV at cm_pos 0, 0.5 and 1 | | E | cmp_mismatch |
+| comparator_offset_sigma (stretch) | at most 10 mV | | 55.2, 10.8 and 33.8 mV at cm_pos 0, 0.5 and 1 | | E | cmp_mismatch, with CLKC through 200 ohm from a 0.3 ns edge. With the top level's buf_2 on CLKC the offset spread at cm_pos 0 is larger than given |
 | comparator_race_threshold | exactly 1 | | 1 in all 40 samples at cm_pos 0.7 | | E | cmp_mismatch |
-| power_fast | at most 2 uW | 1.65 uW | | | S with E | power |
-| power_fast_corners (stretch) | at most 2 uW | 1.65 uW | 4.40 uW | 4.22 uW | S with E | power |
-| power_lp (stretch) | at most 0.1 uW | 0.41 uW | | | S with E | power |
+| power_fast | at most 2 uW | 1.65 uW | | | S with E | power, a -0.9 dBFS 90 kHz sine at an input common mode of VDD/2 |
+| power_fast_corners (stretch) | at most 2 uW | 1.65 uW | 4.40 uW | 4.22 uW | S with E | power, a -0.9 dBFS 90 kHz sine at an input common mode of VDD/2 |
+| power_lp (stretch) | at most 0.1 uW | 0.41 uW | | | S with E | power, a -0.9 dBFS 90 kHz sine at an input common mode of VDD/2 |
 | powerup_code_error | at most 2 LSB | | 0 LSB | 0 LSB | S with E | powerup |
 | powerup_idle_settled | 0.5 to 2 | | 0.90 | 1.03 | S with E | powerup |
 | powerup_idle_current | at most 10 uA | | 3.3 uA | 2.6 uA | S with E | powerup |
@@ -88,7 +88,7 @@ All figures below come from one clean-clone `.ci/run` of commit 40a06ee (`make t
 | logic_slack | at least 0 ns | +0.115 ns (hold, fast view) | | | routed logic at the kit's ss 1.28 V and ff 1.95 V Liberty | logic_flow |
 | logic_routing | 0 violations | 0 | | | routed logic | logic_flow |
 
-The power bench also prints the well bias's part of each figure, its own current and its bipolars' collector current together (same run, S with E):
+At the slow and fast corners the power depends on the input common mode, so other inputs than the power bench's sine draw more or less than the power rows give. The power bench also prints the well bias's part of each figure, its own current and its bipolars' collector current together (same run, S with E):
 
 | Mode | Typical | Slow | Fast |
 |---|---|---|---|
@@ -101,7 +101,7 @@ sndr_fast carries the comparator noise as an estimate from .noise: each stage wi
 
 ![Comparator delay against common mode](doc/comparator_delay.png)
 
-The comparator's delay at 4 mV against its input common mode, with all four inputs at one common mode and no DAC shift, from the cmp_sweep runs of the same CI run (E). `make delay-png SWEEP_RUNS=FOLDER` redraws it from a run's cmp_sweep folder. Both stages are weakest near 0.4 VDD. The sampling state shifts every DAC copy down by 3 VREF/8, so the NOR3 stage decides at the bottom of the input range and the NAND3 stage at the top; the two are equally fast near cm_pos 0.66 of the slow corner, where the slowest mismatch decisions lie (doc/design_notes.md, Operating points, holds the sweep of cm_pos). signoff/pending lists every open row with its reason, doc/design_notes.md records each failure met and each attempt, and doc/design_review.rst the reviews of the plan and of the first cut.
+The comparator's delay at 4 mV against its input common mode, with all four inputs at one common mode and no DAC shift, from the cmp_sweep runs of the same CI run (E). At the typical and fast corners the x4 stages decide 4 mV wrongly at some common modes near VDD, where the NAND3 outputs fall together and the latch races, so the ADC keeps its comparator at or below VDD - 0.44 V. `make delay-png SWEEP_RUNS=FOLDER` redraws it from a run's cmp_sweep folder. Both stages are weakest near 0.4 VDD. The sampling state shifts every DAC copy down by 3 VREF/8, so the NOR3 stage decides at the bottom of the input range and the NAND3 stage at the top; the two are equally fast near cm_pos 0.66 of the slow corner, where the slowest mismatch decisions lie (doc/design_notes.md, Operating points, holds the sweep of cm_pos). signoff/pending lists every open row with its reason, doc/design_notes.md records each failure met and each attempt, and doc/design_review.rst the reviews of the plan and of the first cut.
 
 ## Run time
 

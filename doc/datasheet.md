@@ -9,17 +9,17 @@ punch-sar is an 8-bit differential SAR ADC for SKY130 with a rail-to-rail compar
 | Row | Limit | Typical | Slow | Fast | View | Measures |
 |---|---|---|---|---|---|---|
 | dc_codes | at most 2 LSB | 0 | 0 | 0 | S with E | DC inputs of 0 and +-VREF/2 at three common modes in both modes, no mismatch |
-| comparator_delay_fast | at most 200 ns | 35.44 | 152.2 | 5.897 | E | Comparator delay at 4 mV overdrive, x4 stage, common mode from ground to VDD |
-| comparator_delay_sweep_fast | at most 200 ns | 52.03 | 158.8 | 10.05 | E | Slowest comparator delay at 4 mV, x4 stages, common mode swept from 0 to VDD in steps of at most 25 mV |
-| comparator_mismatch | at most 300 ns |  | 194.2 |  | E | Every mismatch sample decides correctly in fast mode at 4 mV beyond its own offset, at the ADC operating points |
+| comparator_delay_fast | at most 200 ns | 4 mV decided wrongly near VDD | 152.2 | 4 mV decided wrongly near VDD | E | Comparator delay at 4 mV overdrive, x4 stage, common mode from ground to VDD |
+| comparator_delay_sweep_fast | at most 200 ns | 4 mV decided wrongly near VDD | 158.8 | 4 mV decided wrongly near VDD | E | Slowest comparator delay at 4 mV, x4 stages, common mode swept from 0 to VDD in steps of at most 25 mV |
+| comparator_mismatch | at most 300 ns |  | 194.2 |  | E | Every mismatch sample decides correctly in fast mode at 4 mV beyond its own offset, at the ADC operating points. Measured with CLKC through 200 ohm from a 0.3 ns edge. With the top level's buf_2 on CLKC the slowest decision at cm_pos 0 is later than given |
 | comparator_mismatch_worst_cm | at most 300 ns |  | 237.3 |  | E | Every mismatch sample decides correctly in fast mode at 4 mV beyond its own offset at cm_pos 0.7, the slowest point of the cm_pos sweep |
-| comparator_offset_sigma (stretch) | at most 10 mV |  | 55.17 |  | E | Comparator offset sigma in fast mode |
+| comparator_offset_sigma (stretch) | at most 10 mV |  | 55.17 |  | E | Comparator offset sigma in fast mode. Measured with CLKC through 200 ohm from a 0.3 ns edge. With the top level's buf_2 on CLKC the offset spread at cm_pos 0 is larger than given |
 | comparator_race_threshold | exactly 1 thresholds |  | 1 |  | E | Sign changes of each mismatch sample's decision across +-20 mV around its offset, where both stages report at the same time |
 | sndr_fast | at least 44 dB | 49.3 | 49.16 | 49.15 | M | SNDR in fast mode for a -0.5 dBFS near-Nyquist sine, comparator noise estimated from .noise |
 | model_dc_agreement | at most 1 LSB | 1 | 0 | 1 | M against S | Real-number model DC codes against the transistors at the same corner |
-| power_fast | at most 2 uW | 1.651 |  |  | S with E | Fast-mode analog power, VREF current included |
-| power_fast_corners (stretch) | at most 2 uW | 1.651 | 4.395 | 4.22 | S with E | Fast-mode analog power at every corner for the datasheet, bound by the specification at typical only |
-| power_bias_fast (stretch) | at most 0.4 uW | 0.3603 | 1.994 | 2.706 | S with E | Well bias and its bipolars' collector current in fast mode, for the datasheet, against its typical-corner budget in punch-sar architecture, Budgets |
+| power_fast | at most 2 uW | 1.651 |  |  | S with E | Fast-mode analog power, VREF current included. The bench converts a -0.9 dBFS 90 kHz sine at an input common mode of VDD/2 |
+| power_fast_corners (stretch) | at most 2 uW | 1.651 | 4.395 | 4.22 | S with E | Fast-mode analog power at every corner for the datasheet, bound by the specification at typical only. The bench converts a -0.9 dBFS 90 kHz sine at an input common mode of VDD/2 |
+| power_bias_fast (stretch) | at most 0.4 uW | 0.3603 | 1.994 | 2.706 | S with E | Well bias and its bipolars' collector current in fast mode, for the datasheet, against its typical-corner budget in punch-sar architecture, Budgets. The bench converts a -0.9 dBFS 90 kHz sine at an input common mode of VDD/2 |
 | powerup_code_error | at most 2 LSB |  | 0 | 0 | S with E | First fast conversion of +0.3 VREF at VDD/2 after VDDA, VDDD and VREF ramp from zero in 10 us and reset and enable are released 15 us later |
 | powerup_idle_settled | 0.5 to 2 ratio |  | 0.9018 | 1.032 | S with E | VDDA idle current held in reset 10 to 15 us after the ramp, over the idle current 5 to 10 us after the first conversion. The top plates hold no sample before the first conversion, which moves the idle current at the slow corner |
 | powerup_idle_current | at most 10 uA |  | 3.28 | 2.608 | S with E | VDDA idle current held in reset 10 to 15 us after the ramp. A latched parasitic thyristor would draw milliamperes |
@@ -32,8 +32,8 @@ punch-sar is an 8-bit differential SAR ADC for SKY130 with a rail-to-rail compar
 | dc_codes | at most 2 LSB | 0 | 0 | 0 | S with E | DC inputs of 0 and +-VREF/2 at three common modes in both modes, no mismatch |
 | comparator_delay_lp | at most 1000 ns | 65.27 | 244 | 9.836 | E | Comparator delay at 4 mV overdrive, x1 stage, common mode from ground to VDD |
 | comparator_delay_sweep_lp | at most 1000 ns | 125.7 | 265.5 | 22.81 | E | Slowest comparator delay at 4 mV, x1 stages, common mode swept from 0 to VDD in steps of at most 25 mV |
-| power_lp (stretch) | at most 0.1 uW | 0.4132 |  |  | S with E | Low-power-mode analog power, VREF current included |
-| power_bias_lp (stretch) | at most 0.4 uW | 0.3635 | 2.54 | 2.699 | S with E | Well bias and its bipolars' collector current in low-power mode, for the datasheet, against its typical-corner budget in punch-sar architecture, Budgets |
+| power_lp (stretch) | at most 0.1 uW | 0.4132 |  |  | S with E | Low-power-mode analog power, VREF current included. The bench converts a -0.9 dBFS 90 kHz sine at an input common mode of VDD/2 |
+| power_bias_lp (stretch) | at most 0.4 uW | 0.3635 | 2.54 | 2.699 | S with E | Well bias and its bipolars' collector current in low-power mode, for the datasheet, against its typical-corner budget in punch-sar architecture, Budgets. The bench converts a -0.9 dBFS 90 kHz sine at an input common mode of VDD/2 |
 
 ## Both modes
 
@@ -47,13 +47,13 @@ punch-sar is an 8-bit differential SAR ADC for SKY130 with a rail-to-rail compar
 | logic_slack | at least 0 ns | 0.1153 |  |  | routed logic | Worst setup or hold slack of the routed SAR logic at slow and fast corners |
 | logic_routing | at most 0 violations | 0 |  |  | routed logic | Routing violations of the SAR logic after the stock OpenROAD flow |
 
-sndr_fast carries each comparator stage's noise as an estimate from .noise: the stage with its outputs held at their precharge rail, its output current noise over its transconductance, integrated up to half the inverse of the time its outputs take to move a quarter of VDD (doc/design_notes.md, Model, holds a transient-noise check of it). logic_slack is timed at the kit's slowest and fastest sky130_fd_sc_hd Liberty views (ss, -40 C, 1.28 V and ff, -40 C, 1.95 V), since the kit has none at 1.0 or 1.2 V.
+sndr_fast carries each comparator stage's noise as an estimate from .noise: the stage with its outputs held at their precharge rail, its output current noise over its transconductance, integrated up to half the inverse of the time its outputs take to move a quarter of VDD (doc/design_notes.md, Model, holds a transient-noise check of it). logic_slack is timed at the kit's slowest and fastest sky130_fd_sc_hd Liberty views (ss, -40 C, 1.28 V and ff, -40 C, 1.95 V), since the kit has none at 1.0 or 1.2 V. At the slow and fast corners the power depends on the input common mode, so other inputs than the power bench's sine draw more or less than the power rows give.
 
 ## Curves
 
 ![Comparator delay against common mode](comparator_delay.png)
 
-Comparator delay at 4 mV against its input common mode at three corners, x4 (fast mode) thick and x1 (low-power mode) thin, from the cmp_sweep runs of the same run (E); doc/plot_delay.py draws it.
+Comparator delay at 4 mV against its input common mode at three corners, x4 (fast mode) thick and x1 (low-power mode) thin, from the cmp_sweep runs of the same run (E); doc/plot_delay.py draws it. At the typical and fast corners the x4 stages decide 4 mV wrongly at some common modes near VDD, where the NAND3 outputs fall together and the latch races, so the ADC keeps its comparator at or below VDD - 0.44 V.
 
 ![Power by block](power_by_block.png)
 
